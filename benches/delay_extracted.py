@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Delay cell candidates drawn by the layout generator, extracted, at the typical corner."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import delay
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "build" / "study" / "extracted"
+CORNER = "typ_1p20V_25C"
+
+sys.path.insert(0, str(ROOT))
+from layout.delay import Stage, chain  # noqa: E402
+
+# weak and restoring stage lengths in um; every other device as in the chosen cells
+INPUT = Stage(0.15, 0.13, 0.15, 0.13)
+OUTPUT = Stage(0.56, 0.13, 0.84, 0.13)
+CANDIDATES = [
+    ("E1", 0.30, 0.20),
+    ("E2", 0.25, 0.20),
+    ("E3", 0.25, 0.15),
+    ("E4", 0.22, 0.15),
+    ("E5", 0.20, 0.20),
+    ("E6", 0.25, 0.13),
+    ("F1", 0.65, 0.45),
+    ("F2", 0.60, 0.40),
+    ("F3", 0.55, 0.40),
+    ("F4", 0.60, 0.35),
+    ("F5", 0.55, 0.35),
+    ("F6", 0.50, 0.40),
+    ("F7", 0.70, 0.30),
+]
+
+CONFIG = """kind = "cells"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["{cell}"]
+layout = "build/gds/{{cell}}.gds"
+schematic = "cells/{{cell}}.spice"
+
+[[cell]]
+name = "{cell}"
+ports = "X A VDD VSS"
+"""
+
+
+def schematic(cell, stages):
+    lines = [f"* {cell}: extracted study candidate", f".subckt {cell} X A VDD VSS"]
+    nets = ["A", "int1", "int2", "int3", "X"]
+    for k, stage in enumerate(stages, start=1):
+        lines.append(f"XN{k} {nets[k]} {nets[k - 1]} VSS VSS sg13_lv_nmos w={stage.wn}u l={stage.ln}u ng=1 m=1")
+        lines.append(f"XP{k} {nets[k]} {nets[k - 1]} VDD VDD sg13_lv_pmos w={stage.wp}u l={stage.lp}u ng=1 m=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def candidate(name, weak, restoring):
+    """Draws, extracts and simulates one candidate in a project folder of its own."""
+    cell = f"isf_study_{name.lower()}"
+    stages = [INPUT, Stage(0.15, weak, 0.15, weak), Stage(0.15, restoring, 0.15, restoring), OUTPUT]
+    folder = FOLDER / name
+    for part in ("signoff", "cells", "build/gds"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    layout = chain(cell, stages, shared=[1])
+    layout.write(folder / "build" / "gds" / f"{cell}.gds")
+    (folder / "cells" / f"{cell}.spice").write_text(schematic(cell, stages))
+    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell))
+
+    result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
+                            capture_output=True, text=True)
+    netlist = folder / "build" / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise delay.BenchError(f"{name}: extraction failed\n{result.stdout}{result.stderr}")
+    process, vdd, temp = delay.CORNERS[CORNER]
+    figures = delay.run(cell, netlist, folder / "run", vdd, temp, process)
+    return layout.width, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("names", nargs="*", help="candidates to run (default: all)")
+    args = parser.parse_args(argv)
+    chosen = [c for c in CANDIDATES if not args.names or c[0] in args.names]
+    if args.names and len(chosen) != len(args.names):
+        print("delay_extracted: unknown candidate", file=sys.stderr)
+        return 1
+
+    print(f"{'name':5} {'weak L':>7} {'rest. L':>7} {'width':>6} {'rise':>7} {'fall':>7} {'delay_ps':>8} {'energy_fj':>9}")
+    for name, weak, restoring in chosen:
+        try:
+            width, figures = candidate(name, weak, restoring)
+        except delay.BenchError as error:
+            print(f"delay_extracted: {error}", file=sys.stderr)
+            return 1
+        print(f"{name:5} {weak:7.2f} {restoring:7.2f} {width:6.2f} {figures['delay_rise_ps']:7.1f} "
+              f"{figures['delay_fall_ps']:7.1f} {figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

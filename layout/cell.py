@@ -1,0 +1,388 @@
+"""Row cells on the kit's CoreSite, drawn with klayout.db from the rule table."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from layout.rules import Rules, RuleError
+
+SUPPLIES = {"n": "VSS", "p": "VDD"}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Diff:
+    """A diffusion column, contacted in each row where a net is given."""
+    name: str
+    n: str | None = None
+    p: str | None = None
+    contact: bool = True
+
+
+@dataclass
+class Gate:
+    """A poly column over both rows; a width of 0 leaves that row out."""
+    name: str
+    net: str
+    wn: float = 0.0
+    ln: float = 0.0
+    wp: float = 0.0
+    lp: float = 0.0
+
+
+@dataclass
+class Break:
+    """Ends the diffusion of both rows; the next column starts a new one."""
+    name: str = ""
+
+
+@dataclass
+class Column:
+    slot: object
+    x: float = 0.0
+    left: float = 0.0
+    right: float = 0.0
+    heights: dict = field(default_factory=dict)
+    metal: dict = field(default_factory=dict)
+
+
+class Cell:
+    def __init__(self, name, rules=None):
+        self.name = name
+        self.rules = rules or Rules()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.columns = {}
+        self.order = []
+        self.width = None
+        self.nets = {}
+        self._row_geometry()
+
+    # geometry of the row
+
+    def _row_geometry(self):
+        r = self.rules
+        height = r.row("row_height")
+        half_rail = r.row("rail_width") / 2
+        half_tie = r.row("tie_width") / 2
+        self.height = height
+        self.rail_inner = {"n": half_rail, "p": height - half_rail}
+
+        # farthest gate edges from the channel, set by the ties under the rails
+        self.n_far = max(half_tie + r["Act.b"],
+                         half_tie + r["Gat.d"] + r["Gat.c"],
+                         r.row("tie_psd_half_height") + r["pSD.j"],
+                         half_rail + r["M1.b"] + r["M1.c1"] - r["Cnt.c"])
+        self.p_far = min(height - half_tie - r["Act.b"],
+                         height - half_tie - r["Gat.d"] - r["Gat.c"],
+                         r.row("psd_top") - r["pSD.c"],
+                         height - half_rail - r["M1.b"] - r["M1.c1"] + r["Cnt.c"])
+
+        # two contact tracks between the rows, their poly pads one space apart
+        clear = max(r["Cnt.e"] + r["Cnt.a"] / 2,
+                    -r["Cnt.c"] + r["M1.c1"] + r["M1.b"] + r["Cnt.a"] / 2)
+        self.n_edge = self.n_far + r.row("nmos_width_max")
+        self.tracks = {"low": self.n_edge + clear}
+        self.tracks["high"] = self.tracks["low"] + r["Cnt.a"] + 2 * r["Cnt.d"] + r["Gat.b"]
+        self.p_edge = max(self.tracks["high"] + clear, r.row("nwell_bottom") + r["NW.c"])
+        for name in ("p_edge", "p_far", "n_edge", "n_far"):
+            setattr(self, name, round(getattr(self, name), 3))
+        self.tracks = {k: round(v, 3) for k, v in self.tracks.items()}
+        self.max_width = {"n": round(self.n_edge - self.n_far, 3),
+                          "p": round(self.p_far - self.p_edge, 3)}
+        self.margin = max(r["Act.b"] / 2, r["pSD.c"] - r.row("psd_overhang"))
+
+    def _snap(self, value):
+        grid = self.rules["grid"]
+        return round(math.ceil(round(value / grid, 6)) * grid, 3)
+
+    def _box(self, x0, y0, x1, y1):
+        d = self.rules.dbu
+        return db.Box(d(round(min(x0, x1), 3)), d(round(min(y0, y1), 3)),
+                      d(round(max(x0, x1), 3)), d(round(max(y0, y1), 3)))
+
+    def _draw(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*self.rules.layer(layer))
+        self.top.shapes(index).insert(self._box(x0, y0, x1, y1))
+
+    # device columns
+
+    def _check_gate(self, gate):
+        r = self.rules
+        for row, w, l in (("n", gate.wn, gate.ln), ("p", gate.wp, gate.lp)):
+            if w == 0:
+                continue
+            if w < r["Act.a"]:
+                raise LayoutError(f"{self.name} {gate.name}: {row}mos width {w} um is under Act.a {r['Act.a']} um")
+            if w > self.max_width[row]:
+                raise LayoutError(f"{self.name} {gate.name}: {row}mos width {w} um is over the {self.max_width[row]} um "
+                                  f"that the row holds")
+            if l < r["Gat.a"]:
+                raise LayoutError(f"{self.name} {gate.name}: {row}mos length {l} um is under Gat.a {r['Gat.a']} um")
+            try:
+                r.dbu(w), r.dbu(l)
+            except RuleError as error:
+                raise LayoutError(f"{self.name} {gate.name}: {error}") from None
+        if gate.wn == 0 and gate.wp == 0:
+            raise LayoutError(f"{self.name} {gate.name}: gate has no device")
+
+    def place(self, slots):
+        """Places the columns left to right, at the least pitch that the rules allow."""
+        r = self.rules
+        contact_height = r["Cnt.a"] + 2 * r["Cnt.c"]
+        columns = [Column(slot) for slot in slots]
+        for column in columns:
+            if isinstance(column.slot, Gate):
+                self._check_gate(column.slot)
+            if column.slot.name:
+                if column.slot.name in self.columns:
+                    raise LayoutError(f"{self.name}: column {column.slot.name} is placed twice")
+                self.columns[column.slot.name] = column
+
+        # diffusion heights at each contact, from the gates beside it
+        for i, column in enumerate(columns):
+            if not isinstance(column.slot, Diff):
+                continue
+            for row in "np":
+                if getattr(column.slot, row) is None:
+                    continue
+                widths = []
+                for j in (i - 1, i + 1):
+                    if 0 <= j < len(columns) and isinstance(columns[j].slot, Gate):
+                        widths.append(getattr(columns[j].slot, "w" + row))
+                if column.slot.contact:
+                    widths.append(contact_height)
+                elif len(set(widths)) > 1:
+                    raise LayoutError(f"{self.name} {column.slot.name}: uncontacted {row} diffusion between unequal widths")
+                column.heights[row] = max(widths)
+
+        # x positions
+        x = self.margin
+        previous = None
+        for column in columns:
+            slot = column.slot
+            if isinstance(slot, Break):
+                if not isinstance(previous, Column) or not isinstance(previous.slot, Diff):
+                    raise LayoutError(f"{self.name}: a break must follow a diffusion column")
+                x = previous.right + r["Act.b"]
+                previous = "break"
+                continue
+            if isinstance(slot, Diff):
+                half = r["Cnt.a"] / 2 if slot.contact else 0.0
+                if isinstance(previous, Column) and isinstance(previous.slot, Gate):
+                    centre = previous.right + self._gap(previous.slot, column) + half
+                elif isinstance(previous, Column) and isinstance(previous.slot, Diff):
+                    raise LayoutError(f"{self.name} {slot.name}: two diffusion columns without a gate or break")
+                else:
+                    centre = x + r["Cnt.c"] + half
+                column.x = self._snap(centre)
+                column.left = column.x - half - (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
+                column.right = column.x + half + (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
+                if not slot.contact:
+                    column.left = column.right = column.x
+            else:
+                if not isinstance(previous, Column) or not isinstance(previous.slot, Diff):
+                    raise LayoutError(f"{self.name} {slot.name}: a gate must follow a diffusion column")
+                length = max(slot.ln, slot.lp)
+                if previous.slot.contact:
+                    left = previous.x + r["Cnt.a"] / 2 + self._gap(slot, previous)
+                else:
+                    left = previous.x + r["Gat.b"] / 2
+                column.left = self._snap(left)
+                column.right = round(column.left + length, 3)
+                column.x = round(column.left + length / 2, 3)
+            previous = column
+        if not isinstance(previous, Column) or not isinstance(previous.slot, Diff) or not previous.slot.contact:
+            raise LayoutError(f"{self.name}: the last column must be a contacted diffusion")
+
+        site = r.row("site_width")
+        self.width = round(math.ceil(round((previous.right + self.margin) / site, 6)) * site, 3)
+        self.order.extend(columns)
+        self._draw_devices(columns)
+        return self.width
+
+    def _gap(self, gate, diff_column):
+        """Space from a contact to a gate: larger where the diffusion widens beside the gate."""
+        r = self.rules
+        if not diff_column.slot.contact:
+            return r["Gat.b"] / 2
+        gap = r["Cnt.f"]
+        for row in "np":
+            w = getattr(gate, "w" + row)
+            if w and diff_column.heights.get(row, 0) > w:
+                gap = max(gap, r["Gat.d"] + r["Cnt.c"])
+        return gap
+
+    def _rows(self, row, width):
+        """Bottom and top of a diffusion of this width, aligned to the channel between the rows."""
+        if row == "n":
+            return self.n_edge - width, self.n_edge
+        return self.p_edge, self.p_edge + width
+
+    def _draw_devices(self, columns):
+        r = self.rules
+        for index, column in enumerate(columns):
+            slot = column.slot
+            if isinstance(slot, Gate):
+                left_diff, right_diff = columns[index - 1], columns[index + 1]
+                for row in "np":
+                    w, l = getattr(slot, "w" + row), getattr(slot, "l" + row)
+                    if not w:
+                        continue
+                    y0, y1 = self._rows(row, w)
+                    self._draw("Activ", left_diff.x, y0, right_diff.x, y1)
+                    x0 = column.x - l / 2
+                    self._draw("GatPoly", x0, y0 - r["Gat.c"], x0 + l, y1 + r["Gat.c"])
+                if slot.wn and slot.wp:
+                    l = min(slot.ln, slot.lp)
+                    self._draw("GatPoly", column.x - l / 2, self.n_edge, column.x + l / 2, self.p_edge)
+                self._net(slot.net)
+            elif isinstance(slot, Diff):
+                for row in "np":
+                    net = getattr(slot, row)
+                    if net is None:
+                        continue
+                    self._net(net)
+                    if not slot.contact:
+                        continue
+                    y0, y1 = self._rows(row, column.heights[row])
+                    self._draw("Activ", column.left, y0, column.right, y1)
+                    column.metal[row] = self._contacts(row, column.x, y0, y1, net)
+
+    def _contacts(self, row, x, y0, y1, net):
+        r = self.rules
+        half = r["Cnt.a"] / 2
+        low, high = y0 + r["Cnt.c"], y1 - r["Cnt.c"]
+        supply = net == SUPPLIES[row]
+        if not supply:
+            if row == "n":
+                low = max(low, self.rail_inner["n"] + r["M1.b"] + r["M1.c1"])
+            else:
+                high = min(high, self.rail_inner["p"] - r["M1.b"] - r["M1.c1"])
+        pitch = r["Cnt.a"] + r["Cnt.b"]
+        count = math.floor((high - low + r["Cnt.b"]) / pitch + 1e-9)
+        if count < 1:
+            raise LayoutError(f"{self.name}: no room for a contact on {net} at x = {x}")
+        span = count * pitch - r["Cnt.b"]
+        grid = r["grid"]
+        start = round(low + math.floor(round((high - low - span) / 2 / grid, 6)) * grid, 3)
+        for k in range(count):
+            y = start + k * pitch
+            self._draw("Cont", x - half, y, x + half, y + r["Cnt.a"])
+        top, bottom = round(start + span + r["M1.c1"], 3), round(start - r["M1.c1"], 3)
+        if supply:
+            rail = self.rail_inner[row]
+            self._draw("Metal1", x - half, rail, x + half, top if row == "n" else bottom)
+        else:
+            self._draw("Metal1", x - half, bottom, x + half, top)
+        return bottom, top
+
+    def _net(self, net):
+        self.nets.setdefault(net, [])
+
+    # wiring
+
+    def x(self, name):
+        try:
+            return self.columns[name].x
+        except KeyError:
+            raise LayoutError(f"{self.name}: no column {name}") from None
+
+    def strap(self, name):
+        """Joins the n and p contacts of a diffusion column through the channel between the rows."""
+        column = self.columns.get(name)
+        if column is None or not isinstance(column.slot, Diff) or column.slot.n is None or column.slot.p is None:
+            raise LayoutError(f"{self.name}: {name} is not a diffusion column in both rows")
+        if column.slot.n != column.slot.p:
+            raise LayoutError(f"{self.name} {name}: rows carry {column.slot.n} and {column.slot.p}")
+        half = self.rules["Cnt.a"] / 2
+        self._draw("Metal1", column.x - half, column.metal["n"][0], column.x + half, column.metal["p"][1])
+
+    def gate_contact(self, gates, x, track):
+        """A poly contact on the track at x, with a poly bar to each gate."""
+        r = self.rules
+        y = self.tracks[track]
+        x = self._snap(x)
+        pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+        half = r["Cnt.a"] / 2
+        nets = {self.columns[g].slot.net for g in gates}
+        if len(nets) != 1:
+            raise LayoutError(f"{self.name}: gates {gates} carry {sorted(nets)}")
+        left = min([x - pad] + [self.columns[g].left for g in gates])
+        right = max([x + pad] + [self.columns[g].right for g in gates])
+        self._draw("GatPoly", left, y - pad, right, y + pad)
+        self._draw("Cont", x - half, y - half, x + half, y + half)
+        self._draw("Metal1", x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
+        return x, y
+
+    def clear_of(self, gate):
+        """Least x of a poly contact to the right of a gate that its pad can't touch."""
+        r = self.rules
+        return self._snap(self.columns[gate].right + r["Gat.b"] + r["Cnt.d"] + r["Cnt.a"] / 2)
+
+    def wire(self, track, x0, x1):
+        """Metal1 along a track between two x positions."""
+        r = self.rules
+        y = self.tracks[track]
+        half = r["M1.a"] / 2
+        self._draw("Metal1", min(x0, x1) - half, y - half, max(x0, x1) + half, y + half)
+
+    def metal(self, x0, y0, x1, y1):
+        self._draw("Metal1", x0, y0, x1, y1)
+
+    def pin(self, net, x0, y0, x1, y1):
+        """Pin shape over Metal1, with its label at the centre."""
+        self._draw("Metal1", x0, y0, x1, y1)
+        self._draw("Metal1.pin", x0, y0, x1, y1)
+        self._label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def _label(self, net, x, y):
+        index = self.layout.layer(*self.rules.layer("Metal1.text"))
+        d = self.rules.dbu
+        self.top.shapes(index).insert(db.Text(net, d(self._snap(x)), d(self._snap(y))))
+
+    # frame
+
+    def frame(self):
+        """Rails, ties under them, NWell, pSD and the boundary, as the kit's cells have them."""
+        if self.width is None:
+            raise LayoutError(f"{self.name}: place the columns before the frame")
+        r = self.rules
+        width, height = self.width, self.height
+        half_rail = r.row("rail_width") / 2
+        half_tie = r.row("tie_width") / 2
+        well = r.row("nwell_overhang")
+        implant = r.row("psd_overhang")
+
+        self._draw("prBoundary", 0, 0, width, height)
+        for y, net in ((0, "VSS"), (height, "VDD")):
+            self.pin(net, 0, y - half_rail, width, y + half_rail)
+            self._draw("Activ", 0, y - half_tie, width, y + half_tie)
+            x = r.row("tie_offset")
+            while x + r["Cnt.a"] + r.row("tie_offset") <= width + 1e-9:
+                self._draw("Cont", x, y - r["Cnt.a"] / 2, x + r["Cnt.a"], y + r["Cnt.a"] / 2)
+                x = round(x + r.row("tie_pitch"), 3)
+        self._draw("pSD", -implant, -r.row("tie_psd_half_height"), width + implant, r.row("tie_psd_half_height"))
+        self._draw("pSD", -implant, r.row("psd_bottom"), width + implant, r.row("psd_top"))
+        self._draw("NWell", -well, r.row("nwell_bottom"), width + well, r.row("nwell_top"))
+
+    def merged(self):
+        """Merges each layer's shapes into polygons, as a finished cell is written."""
+        texts = {self.layout.layer(*self.rules.layer(name)) for name in self.rules.layers if name.endswith(".text")}
+        for index in self.layout.layer_indexes():
+            if index in texts:
+                continue
+            shapes = self.top.shapes(index)
+            region = db.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+
+    def write(self, path):
+        self.merged()
+        self.layout.write(str(path))

@@ -1,0 +1,12 @@
+from layout.delay import Stage, chain
+
+PINS = {"A": "input", "X": "output"}
+
+
+def build():
+    return chain("isf_dly200_1", [
+        Stage(wn=0.15, ln=0.13, wp=0.15, lp=0.13),
+        Stage(wn=0.15, ln=0.25, wp=0.15, lp=0.25),
+        Stage(wn=0.15, ln=0.15, wp=0.15, lp=0.15),
+        Stage(wn=0.56, ln=0.13, wp=0.84, lp=0.13),
+    ], shared=[1])

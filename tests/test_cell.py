@@ -1,0 +1,86 @@
+import klayout.db as db
+import pytest
+
+from layout.cell import Break, Cell, Diff, Gate, LayoutError
+from layout.delay import Stage, chain
+from layout.rules import Rules
+
+RULES = Rules()
+GRID = RULES["grid"]
+
+
+def inverter(wn=0.42, ln=0.13, wp=0.42, lp=0.13):
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("source", n="VSS", p="VDD"), Gate("gate", "A", wn, ln, wp, lp), Diff("drain", n="Y", p="Y")])
+    return cell
+
+
+def test_least_sizes_pass():
+    inverter(wn=RULES["Act.a"], ln=RULES["Gat.a"], wp=RULES["Act.a"], lp=RULES["Gat.a"])
+
+
+@pytest.mark.parametrize("field", ["wn", "wp"])
+def test_width_just_under_act_a_fails(field):
+    with pytest.raises(LayoutError, match="under Act.a"):
+        inverter(**{field: round(RULES["Act.a"] - GRID, 3)})
+
+
+@pytest.mark.parametrize("field", ["ln", "lp"])
+def test_length_just_under_gat_a_fails(field):
+    with pytest.raises(LayoutError, match="under Gat.a"):
+        inverter(**{field: round(RULES["Gat.a"] - GRID, 3)})
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_width_just_over_the_row_fails(row):
+    limit = Cell("isf_test_1", RULES).max_width[row]
+    inverter(**{"w" + row: limit})
+    with pytest.raises(LayoutError, match="over the"):
+        inverter(**{"w" + row: round(limit + GRID, 3)})
+
+
+def test_off_grid_length_fails():
+    with pytest.raises(LayoutError, match="off the"):
+        inverter(ln=0.132)
+
+
+def test_rows_hold_the_kit_output_stage():
+    cell = Cell("isf_test_1", RULES)
+    assert cell.max_width["n"] >= 0.74
+    assert cell.max_width["p"] >= 1.12
+
+
+def test_columns_must_alternate():
+    cell = Cell("isf_test_1", RULES)
+    with pytest.raises(LayoutError, match="two diffusion columns"):
+        cell.place([Diff("a", n="VSS"), Diff("b", n="Y")])
+    with pytest.raises(LayoutError, match="must follow a diffusion"):
+        Cell("isf_test_1", RULES).place([Gate("g", "A", 0.42, 0.13)])
+    with pytest.raises(LayoutError, match="last column"):
+        Cell("isf_test_1", RULES).place([Diff("a", n="VSS"), Gate("g", "A", 0.42, 0.13), Diff("b", n="Y"), Break()])
+
+
+def test_strap_refuses_two_nets():
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("s", n="VSS", p="VDD"), Gate("g", "A", 0.42, 0.13, 0.42, 0.13), Diff("d", n="Y", p="Z")])
+    with pytest.raises(LayoutError, match="carry Y and Z"):
+        cell.strap("d")
+
+
+def test_contact_to_gate_space_grows_beside_a_wider_contact():
+    narrow = inverter(wn=0.15, wp=0.15)
+    wide = inverter(wn=0.42, wp=0.42)
+    gap = lambda cell: round(cell.columns["gate"].left - cell.columns["source"].x - RULES["Cnt.a"] / 2, 3)
+    assert gap(wide) == RULES["Cnt.f"]
+    assert gap(narrow) == round(RULES["Gat.d"] + RULES["Cnt.c"], 3)
+
+
+def test_chain_is_whole_sites_with_pins():
+    cell = chain("isf_test_1", [Stage(0.42, 0.13, 0.42, 0.13), Stage(0.15, 0.5, 0.15, 0.5),
+                                Stage(0.15, 0.13, 0.15, 0.13, stack=2), Stage(0.74, 0.13, 1.12, 0.13)])
+    site = RULES.row("site_width")
+    assert round(cell.width / site, 6) == int(round(cell.width / site))
+    texts = db.Texts(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.text"))))
+    assert sorted(text.string for text in texts.each()) == ["A", "VDD", "VSS", "X"]
+    boundary = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("prBoundary"))))
+    assert boundary.bbox() == db.Box(0, 0, round(cell.width * 1000), round(RULES.row("row_height") * 1000))

@@ -1,0 +1,35 @@
+# isf cell library for IHP SG13G2
+
+isf adds single-event hardened storage and low-energy delay cells to the SG13G2 standard-cell
+library (sg13g2_stdcell) at 1.2 V. Every cell is a row cell on the kit's CoreSite (0.48 um by
+3.78 um) with Metal1 rails and pins, and with well and substrate ties under the rails as the kit's
+cells have them, so isf cells abut kit cells in either order and flip. Only the thin-oxide devices
+sg13_lv_nmos and sg13_lv_pmos are used.
+
+| cell | function | pins | state |
+|---|---|---|---|
+| isf_dly200_1 | hold-fix delay, 200 ps class | A X | drawn |
+| isf_dly400_1 | hold-fix delay, 400 ps class | A X | drawn |
+| isf_setfilt_1 | transient filter delay, Schmitt trigger | A X | planned |
+| isf_dlhq_rh_1 | hardened D latch, transparent while GATE is high | D GATE Q | planned |
+
+The layouts are drawn by Python scripts on klayout.db (layout/), which read every dimension from
+one table of the kit's rule values (layout/sg13g2_rules.toml). The LEF abstracts in lef/ are
+written from the drawn layouts and committed. The sizing of the delay cells is recorded in
+doc/delay_study.rst.
+
+## Use
+
+    make all     # builds the library: GDS and LEF of every cell, then the extracted netlists
+    make test    # runs pytest, then make all, then signoff once
+
+The machine needs the kit at $PDK_ROOT/ihp-sg13g2, ngspice, Magic, Netgen and KLayout, and the
+sign-off command `signoff`, which the project needs and does not contain. `.ci/run` installs the
+Python packages of requirements.txt into .venv and runs `make test`.
+
+## Sign-off
+
+`signoff run signoff/isf.toml` judges the library against the specification in
+signoff/isf.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is listed in signoff/pending with its reason, and the run prints
+that list.
