@@ -15,23 +15,36 @@ CORNER = "typ_1p20V_25C"
 sys.path.insert(0, str(ROOT))
 from layout.delay import Stage, chain  # noqa: E402
 
-# weak and restoring stage lengths in um; every other device as in the chosen cells
+# weak and restoring stage lengths in um, and the stages that share a source with the next;
+# every other device as in the chosen cells
 INPUT = Stage(0.15, 0.13, 0.15, 0.13)
 OUTPUT = Stage(0.56, 0.13, 0.84, 0.13)
+MIDDLE = (1,)
+PAIRS = (0, 2)
 CANDIDATES = [
-    ("E1", 0.30, 0.20),
-    ("E2", 0.25, 0.20),
-    ("E3", 0.25, 0.15),
-    ("E4", 0.22, 0.15),
-    ("E5", 0.20, 0.20),
-    ("E6", 0.25, 0.13),
-    ("F1", 0.65, 0.45),
-    ("F2", 0.60, 0.40),
-    ("F3", 0.55, 0.40),
-    ("F4", 0.60, 0.35),
-    ("F5", 0.55, 0.35),
-    ("F6", 0.50, 0.40),
-    ("F7", 0.70, 0.30),
+    ("E1", 0.30, 0.20, MIDDLE),
+    ("E2", 0.25, 0.20, MIDDLE),
+    ("E3", 0.25, 0.15, MIDDLE),
+    ("E4", 0.22, 0.15, MIDDLE),
+    ("E5", 0.20, 0.20, MIDDLE),
+    ("E6", 0.25, 0.13, MIDDLE),
+    ("F1", 0.65, 0.45, MIDDLE),
+    ("F2", 0.60, 0.40, MIDDLE),
+    ("F3", 0.55, 0.40, MIDDLE),
+    ("F4", 0.60, 0.35, MIDDLE),
+    ("F5", 0.55, 0.35, MIDDLE),
+    ("F6", 0.50, 0.40, MIDDLE),
+    ("F7", 0.70, 0.30, MIDDLE),
+    ("G1", 0.25, 0.15, PAIRS),
+    ("G2", 0.30, 0.15, PAIRS),
+    ("G3", 0.25, 0.20, PAIRS),
+    ("G4", 0.22, 0.15, PAIRS),
+    ("G5", 0.28, 0.13, PAIRS),
+    ("H1", 0.55, 0.40, PAIRS),
+    ("H2", 0.60, 0.40, PAIRS),
+    ("H3", 0.55, 0.45, PAIRS),
+    ("H4", 0.50, 0.40, PAIRS),
+    ("H5", 0.60, 0.35, PAIRS),
 ]
 
 CONFIG = """kind = "cells"
@@ -58,14 +71,14 @@ def schematic(cell, stages):
     return "\n".join(lines) + "\n"
 
 
-def candidate(name, weak, restoring):
+def candidate(name, weak, restoring, shared):
     """Draws, extracts and simulates one candidate in a project folder of its own."""
     cell = f"isf_study_{name.lower()}"
     stages = [INPUT, Stage(0.15, weak, 0.15, weak), Stage(0.15, restoring, 0.15, restoring), OUTPUT]
     folder = FOLDER / name
     for part in ("signoff", "cells", "build/gds"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    layout = chain(cell, stages, shared=[1])
+    layout = chain(cell, stages, shared=shared)
     layout.write(folder / "build" / "gds" / f"{cell}.gds")
     (folder / "cells" / f"{cell}.spice").write_text(schematic(cell, stages))
     (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell))
@@ -89,14 +102,15 @@ def main(argv=None):
         print("delay_extracted: unknown candidate", file=sys.stderr)
         return 1
 
-    print(f"{'name':5} {'weak L':>7} {'rest. L':>7} {'width':>6} {'rise':>7} {'fall':>7} {'delay_ps':>8} {'energy_fj':>9}")
-    for name, weak, restoring in chosen:
+    print(f"{'name':5} {'shared':6} {'weak L':>7} {'rest. L':>7} {'width':>6} {'rise':>7} {'fall':>7} "
+          f"{'delay_ps':>8} {'energy_fj':>9}")
+    for name, weak, restoring, shared in chosen:
         try:
-            width, figures = candidate(name, weak, restoring)
+            width, figures = candidate(name, weak, restoring, shared)
         except delay.BenchError as error:
             print(f"delay_extracted: {error}", file=sys.stderr)
             return 1
-        print(f"{name:5} {weak:7.2f} {restoring:7.2f} {width:6.2f} {figures['delay_rise_ps']:7.1f} "
+        print(f"{name:5} {','.join(map(str, shared)):6} {weak:7.2f} {restoring:7.2f} {width:6.2f} {figures['delay_rise_ps']:7.1f} "
               f"{figures['delay_fall_ps']:7.1f} {figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}", flush=True)
     return 0
 

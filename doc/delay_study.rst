@@ -179,43 +179,57 @@ Extracted candidates
 --------------------
 
 The schematic choices C3 and H4 were drawn by the layout generator and extracted with
-``signoff extract``. On the same bench their delays rose by 21% and 18% (266.5 and 524.9 ps),
+``signoff extract``. On the same bench their delays rose by 21% and 18% (266.4 and 524.9 ps),
 so both left their class, and their energies rose by about 1.3 fJ. The rise comes from the
 wiring and junction capacitance on int1, int2 and int3. Every narrow device has a diffusion pad
 of 0.30 um under its contact, twice the junction area that the model estimates for a 0.15 um
-device, and the poly bar that carries int1 back under the drain of int2 couples the two nodes
-by about 0.27 fF.
+device, and the poly bar that carries a stage's input back under its own drain couples the two
+nodes by about 0.27 fF.
 
 The weak and restoring lengths were then moved on extracted netlists, with the input stage
 (n 0.15/0.13, p 0.15/0.13) and the output stage (n 0.56/0.13, p 0.84/0.13) kept. Each candidate
 is drawn by layout/delay.py, extracted in a folder of its own and run by benches/delay.py at the
-typical corner. The table was made on 2026-12-19 by ``python3 benches/delay_extracted.py``,
-which ran the 13 candidates below. E1 and F1 are C3 and H4.
+typical corner. Two arrangements of the stages were drawn. In the first (shared 1), stages 2 and
+3 share a source and stages 1 and 4 stand alone, so the diffusion breaks twice. In the second
+(shared 0,2), stages 1 and 2 and stages 3 and 4 share a source, the diffusion breaks once and
+the input pin sits at the left edge, which saves one site in both classes. The table was made
+on 2026-12-19 by ``python3 benches/delay_extracted.py``, which ran the 23 candidates below. E1
+and F1 are C3 and H4.
 
-==== ========== ============== ========== ========= ========= ======== =========
-name weak L     restoring L    width (um) rise (ps) fall (ps) delay_ps energy_fj
-==== ========== ============== ========== ========= ========= ======== =========
-E1   0.30       0.20           4.32       259.9     273.1     266.5    6.93
-E2   0.25       0.20           4.32       237.5     263.6     250.5    6.79
-E3   0.25       0.15           4.32       224.5     230.0     227.2    6.67
-E4   0.22       0.15           4.32       211.4     224.7     218.1    6.59
-E5   0.20       0.20           4.32       214.5     254.4     234.5    6.65
-E6   0.25       0.13           4.32       218.7     214.2     216.5    6.63
-F1   0.65       0.45           4.80       542.1     507.8     524.9    8.78
-F2   0.60       0.40           4.80       488.4     463.5     475.9    8.47
-F3   0.55       0.40           4.80       459.2     450.5     454.8    8.32
-F4   0.60       0.35           4.80       465.9     432.9     449.4    8.32
-F5   0.55       0.35           4.80       437.8     420.2     429.0    8.17
-F6   0.50       0.40           4.80       430.5     437.8     434.2    8.17
-F7   0.70       0.30           4.80       499.2     428.0     463.6    8.47
-==== ========== ============== ========== ========= ========= ======== =========
+==== ====== ====== =========== ========== ========= ========= ======== =========
+name shared weak L restoring L width (um) rise (ps) fall (ps) delay_ps energy_fj
+==== ====== ====== =========== ========== ========= ========= ======== =========
+E1   1      0.30   0.20        4.32       259.8     273.0     266.4    6.92
+E2   1      0.25   0.20        4.32       237.4     263.5     250.5    6.78
+E3   1      0.25   0.15        4.32       224.4     230.0     227.2    6.67
+E4   1      0.22   0.15        4.32       211.4     224.7     218.0    6.58
+E5   1      0.20   0.20        4.32       214.5     254.4     234.4    6.64
+E6   1      0.25   0.13        4.32       218.7     214.2     216.4    6.63
+F1   1      0.65   0.45        4.80       542.0     507.7     524.9    8.77
+F2   1      0.60   0.40        4.80       488.3     463.4     475.8    8.47
+F3   1      0.55   0.40        4.80       459.1     450.4     454.7    8.32
+F4   1      0.60   0.35        4.80       465.8     432.8     449.3    8.31
+F5   1      0.55   0.35        4.80       437.7     420.1     428.9    8.16
+F6   1      0.50   0.40        4.80       430.4     437.8     434.1    8.17
+F7   1      0.70   0.30        4.80       499.1     428.0     463.5    8.46
+G1   0,2    0.25   0.15        3.84       222.9     231.6     227.3    6.66
+G2   0,2    0.30   0.15        3.84       243.2     240.2     241.7    6.78
+G3   0,2    0.25   0.20        3.84       236.9     268.5     252.7    6.79
+G4   0,2    0.22   0.15        3.84       210.6     226.6     218.6    6.59
+G5   0,2    0.28   0.13        3.84       228.7     219.4     224.1    6.68
+H1   0,2    0.55   0.40        4.32       453.5     463.4     458.4    8.29
+H2   0,2    0.60   0.40        4.80       481.8     476.7     479.3    8.51
+H3   0,2    0.55   0.45        4.80       476.8     498.3     487.5    8.54
+H4   0,2    0.50   0.40        4.32       426.5     451.6     439.1    8.15
+H5   0,2    0.60   0.35        4.32       457.7     441.9     449.8    8.26
+==== ====== ====== =========== ========== ========= ========= ======== =========
 
 Chosen cells
 ------------
 
 The specification's rows are dly200_delay (200 to 260 ps), dly200_energy (at most 8 fJ),
 dly400_delay (400 to 520 ps) and dly400_energy (at most 12 fJ), all at the typical corner.
-The cells are E3 and F3 of the extracted candidates.
+The cells are G1 and H1 of the extracted candidates.
 
 ===== ============ ============ ============ ============
 stage devices      isf_dly200_1 isf_dly400_1 net driven
@@ -230,15 +244,14 @@ stage devices      isf_dly200_1 isf_dly400_1 net driven
                    p 0.84/0.13  p 0.84/0.13
 ===== ============ ============ ============ ============
 
-isf_dly200_1 is E3, at 227.2 ps and 6.67 fJ extracted, which is 3 ps under the middle of its
-class with balanced edges (224.5 and 230.0 ps). E4 and E6 save 0.04 to 0.08 fJ but sit 9 to
-11 ps lower, and E5 saves 0.02 fJ with edges 40 ps apart. isf_dly400_1 is F3, at 454.8 ps and
-8.32 fJ, 5 ps under the middle of its class with edges 9 ps apart. F4 draws the same energy
-with edges 33 ps apart, and F5 and F6 save 0.15 fJ at 429 and 434 ps, nearer the lower edge.
-All dly200 candidates are 9 sites wide (4.32 um) and all dly400 candidates 10 sites (4.80 um),
-so the width does not separate them.
+isf_dly200_1 is G1, at 227.3 ps and 6.66 fJ extracted, which is 3 ps under the middle of its
+class with edges 9 ps apart. G4 saves 0.07 fJ but sits 9 ps lower with edges 16 ps apart, and
+G5 draws 0.02 fJ more. isf_dly400_1 is H1, at 458.4 ps and 8.29 fJ, 2 ps under the middle of its
+class with edges 10 ps apart. H4 and H5 save 0.03 to 0.14 fJ but sit 9 to 19 ps lower, and H2
+and H3 need a tenth site. The arrangement with one break gives the same figures as the one with
+two within 4 ps and 0.03 fJ (G1 against E3, H1 against F3), so it is used for its site.
 
 Both cells draw well under their energy rows, and the kit's neighbours on this bench draw
 11.80 fJ (sg13g2_dlygate4sd1_1) and 20.53 fJ (sg13g2_dlygate4sd3_1) on their schematic
-netlists. The cells are wider than those neighbours by one site each: 16.33 um2 against
-14.52 um2, and 18.14 um2 against 16.33 um2.
+netlists. The cells take the same area as those
+neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2).

@@ -106,8 +106,8 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification found two cases in the hardened latch, which
-is not built yet. Both are rules of the latch's design and stay on the pending list under the
-latch's Liberty until it is characterised.
+is not built yet. Both are rules of the latch's design, and both stay on the pending list with
+the latch's Liberty until it is characterised.
 
 .. list-table::
    :header-rows: 1

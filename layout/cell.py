@@ -131,8 +131,9 @@ class Cell:
         if gate.wn == 0 and gate.wp == 0:
             raise LayoutError(f"{self.name} {gate.name}: gate has no device")
 
-    def place(self, slots):
-        """Places the columns left to right, at the least pitch that the rules allow."""
+    def place(self, slots, start=None):
+        """Places the columns left to right, at the least pitch that the rules allow, with the
+        first diffusion at `start` or at the least margin from the left edge."""
         r = self.rules
         contact_height = r["Cnt.a"] + 2 * r["Cnt.c"]
         columns = [Column(slot) for slot in slots]
@@ -162,7 +163,7 @@ class Cell:
                 column.heights[row] = max(widths)
 
         # x positions
-        x = self.margin
+        x = self.margin if start is None else max(self.margin, self._snap(start))
         previous = None
         for column in columns:
             slot = column.slot

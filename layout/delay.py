@@ -17,8 +17,10 @@ class Stage:
 
 def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
     """Stage k alone is drawn source, gate, drain; a stage k in `shared` is drawn drain, gate and
-    shares its source with stage k + 1 (drain, gate, source, gate, drain)."""
-    if any(k < 1 or k + 1 >= len(stages) for k in shared) or any(k + 1 in shared for k in shared):
+    shares its source with stage k + 1 (drain, gate, source, gate, drain). The input of a shared
+    stage reaches back on a poly bar under its own drain, to the drain before it or, for the
+    first stage, to the input pin at the left edge."""
+    if any(k < 0 or k + 1 >= len(stages) for k in shared) or any(k + 1 in shared for k in shared):
         raise LayoutError(f"{name}: stages {sorted(shared)} can't share sources")
     cell = Cell(name)
     nets = [input_pin] + [f"int{k}" for k in range(1, len(stages))] + [output_pin]
@@ -53,9 +55,18 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
             slots += [Diff(f"source{k}", n="VSS", p="VDD"), *only, Diff(f"drain{k}", n=nets[k + 1], p=nets[k + 1])]
             groups.append((k,))
             k += 1
-    cell.place(slots)
-
     r = cell.rules
+    half = r["Cnt.a"] / 2
+    edge = r["M1.b"] / 2
+
+    # a shared first stage leaves room at the left edge for the input contact and pin
+    start = None
+    if 0 in shared:
+        contact = cell._snap(r["Gat.b"] / 2 + r["Cnt.d"] + half)
+        pin_right = contact + half + r["M1.c1"]
+        start = pin_right + r["M1.b"] - r["Cnt.c"]
+    cell.place(slots, start)
+
     for k in range(len(stages)):
         cell.strap(f"drain{k}")
     for group in groups:
@@ -66,9 +77,12 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
                 cell.wire("low", cell.x(f"drain{k - 1}"), cell.x(f"source{k}"))
             continue
 
-        # the first gate reaches back under its own drain to the previous drain
+        # the first gate reaches back under its own drain to the previous drain or the pin
         k = group[0]
-        x = max(cell.x(f"drain{k - 1}"), cell.clear_of(names[k - 1][-1]))
+        if k:
+            x = max(cell.x(f"drain{k - 1}"), cell.clear_of(names[k - 1][-1]))
+        else:
+            x = contact
         cell.gate_contact(names[k], x, "high")
 
         # the second gate's contact clears the first gate by a poly space
@@ -77,14 +91,13 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
         cell.wire("low", cell.x(f"drain{k}"), x)
 
     # input pin over both tracks, clear of the first drain
-    half = r["Cnt.a"] / 2
-    edge = r["M1.b"] / 2
     right = cell.x("drain0") - half - r["M1.b"]
     cell.pin(input_pin, edge, cell.tracks["low"] - half, right, cell.tracks["high"] + half)
 
-    # output pin over the last drain, to the edge keep-out
+    # output pin over the last drain; as wide metal it keeps M1.e to a neighbour's edge metal
     last = cell.columns[f"drain{len(stages) - 1}"]
-    cell.pin(output_pin, last.x - half, last.metal["n"][0], cell.width - edge, last.metal["p"][1])
+    right = cell.width - (r["M1.e"] - edge)
+    cell.pin(output_pin, last.x - half, last.metal["n"][0], max(right, last.x + half), last.metal["p"][1])
 
     cell.frame()
     return cell

@@ -9,4 +9,4 @@ def build():
         Stage(wn=0.15, ln=0.25, wp=0.15, lp=0.25),
         Stage(wn=0.15, ln=0.15, wp=0.15, lp=0.15),
         Stage(wn=0.56, ln=0.13, wp=0.84, lp=0.13),
-    ], shared=[1])
+    ], shared=[0, 2])

@@ -7,7 +7,7 @@ MACRO isf_dly200_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN isf_dly200_1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.84 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -17,7 +17,7 @@ MACRO isf_dly200_1
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.38 0.57 2.02 ;
+        RECT 0.09 1.38 0.37 2.02 ;
     END
   END A
   PIN X
@@ -26,7 +26,7 @@ MACRO isf_dly200_1
     ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.56 0.81 4.23 2.9 ;
+        RECT 3.42 0.81 3.71 2.9 ;
     END
   END X
   PIN VDD
@@ -35,7 +35,7 @@ MACRO isf_dly200_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.32 4 ;
+        RECT 0 3.56 3.84 4 ;
     END
   END VDD
   PIN VSS
@@ -44,23 +44,21 @@ MACRO isf_dly200_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 -0.22 3.84 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.22 0.34 1.2 ;
-      RECT 1.95 0.22 2.11 1.2 ;
-      RECT 3.05 0.22 3.21 1.07 ;
-      RECT 0.75 0.94 0.91 2.46 ;
-      RECT 1.26 0.94 1.42 2.46 ;
-      RECT 2.54 0.94 2.7 2.46 ;
-      RECT 1.42 1.38 2.27 1.54 ;
-      RECT 2.7 1.38 3.26 1.54 ;
-      RECT 0.91 1.86 1.07 2.02 ;
-      RECT 0.18 2.2 0.34 3.56 ;
-      RECT 1.95 2.2 2.11 3.56 ;
-      RECT 3.05 2.3 3.21 3.56 ;
+      RECT 1.12 0.22 1.28 1.2 ;
+      RECT 2.91 0.22 3.07 1.07 ;
+      RECT 0.55 0.94 0.71 2.46 ;
+      RECT 1.81 0.94 1.97 2.46 ;
+      RECT 2.32 0.94 2.48 2.46 ;
+      RECT 0.71 1.38 1.44 1.54 ;
+      RECT 2.48 1.38 3.23 1.54 ;
+      RECT 1.97 1.86 2.13 2.02 ;
+      RECT 1.12 2.2 1.28 3.56 ;
+      RECT 2.91 2.3 3.07 3.56 ;
   END
 END isf_dly200_1
 

@@ -84,3 +84,23 @@ def test_chain_is_whole_sites_with_pins():
     assert sorted(text.string for text in texts.each()) == ["A", "VDD", "VSS", "X"]
     boundary = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("prBoundary"))))
     assert boundary.bbox() == db.Box(0, 0, round(cell.width * 1000), round(RULES.row("row_height") * 1000))
+
+
+def test_chain_with_shared_first_stage_keeps_pins_inside():
+    stages = [Stage(0.15, 0.13, 0.15, 0.13), Stage(0.15, 0.25, 0.15, 0.25),
+              Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, 0.13, 0.84, 0.13)]
+    cell = chain("isf_test_1", stages, shared=[0, 2])
+    pins = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.pin"))))
+    keep_out = round(RULES["M1.b"] / 2 * 1000)
+    width = round(cell.width * 1000)
+    signals = [shape.bbox() for shape in pins.each() if shape.bbox().width() < width]
+    assert len(signals) == 2
+    assert all(keep_out <= box.left and box.right <= width - keep_out for box in signals)
+    assert cell.width == 3.84
+
+
+@pytest.mark.parametrize("shared", [[3], [-1], [0, 1]])
+def test_chain_refuses_impossible_sharing(shared):
+    stages = [Stage(0.15, 0.13, 0.15, 0.13)] * 4
+    with pytest.raises(LayoutError, match="can't share sources"):
+        chain("isf_test_1", stages, shared=shared)
