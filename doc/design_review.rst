@@ -32,7 +32,8 @@ First review of the plan
      - Four inversions in both. The delay cells are an input inverter, a weak stage, a restoring
        stage and an output inverter.
      - delay cells: the schematics in cells/ and their LVS in signoff (drawn group), and the
-       delay bench, whose measures expect X to follow A on both edges. Filter: not covered yet.
+       delay bench (benches/delay.py), which fails when X has not reached A's level at the end
+       of either edge's window. Filter: not covered yet.
    * - R3
      - OpenROAD removed delay and filter cells as buffers during floorplan and placement.
      - high

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -110,6 +111,17 @@ def test_input_pin_energy_is_counted(tmp_path):
     expected = (20e-15 * VDD**2 / 2 + resistor) * 1e15
     result = simulate(tmp_path, "switched_cap_input", "switched_cap.spice")
     assert result["energy_fj"] == pytest.approx(expected, rel=0.005)
+
+
+def test_delays_match_rc_charge_on_each_edge(tmp_path):
+    # a switch closes when A passes 0.70 V rising or 0.50 V falling, 13.9 ps after A's 50%
+    # point, then X (20 fF and the 5 fF load) crosses half the supply after RC ln 2
+    ramp = delay.SLEW / 0.6
+    lag = (0.70 / VDD - 0.5) * ramp
+    capacitance = 20e-15 + delay.LOAD
+    result = simulate(tmp_path, "switched_rc", "switched_rc.spice")
+    assert result["delay_rise_ps"] == pytest.approx((lag + 10e3 * capacitance * math.log(2)) * 1e12, rel=0.02)
+    assert result["delay_fall_ps"] == pytest.approx((lag + 5e3 * capacitance * math.log(2)) * 1e12, rel=0.02)
 
 
 def test_output_that_never_moves_fails(tmp_path):
