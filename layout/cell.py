@@ -58,9 +58,7 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.columns = {}
-        self.order = []
         self.width = None
-        self.nets = {}
         self._row_geometry()
 
     # geometry of the row
@@ -145,6 +143,17 @@ class Cell:
                     raise LayoutError(f"{self.name}: column {column.slot.name} is placed twice")
                 self.columns[column.slot.name] = column
 
+        # every device sits between two diffusion columns of its row
+        for i, column in enumerate(columns):
+            if not isinstance(column.slot, Gate):
+                continue
+            for row in "np":
+                if not getattr(column.slot, "w" + row):
+                    continue
+                sides = [columns[j].slot for j in (i - 1, i + 1) if 0 <= j < len(columns)]
+                if len(sides) < 2 or not all(isinstance(side, Diff) and getattr(side, row) for side in sides):
+                    raise LayoutError(f"{self.name} {column.slot.name}: {row}mos lacks a diffusion on a side")
+
         # diffusion heights at each contact, from the gates beside it
         for i, column in enumerate(columns):
             if not isinstance(column.slot, Diff):
@@ -187,8 +196,6 @@ class Cell:
                 if not slot.contact:
                     column.left = column.right = column.x
             else:
-                if not isinstance(previous, Column) or not isinstance(previous.slot, Diff):
-                    raise LayoutError(f"{self.name} {slot.name}: a gate must follow a diffusion column")
                 length = max(slot.ln, slot.lp)
                 if previous.slot.contact:
                     left = previous.x + r["Cnt.a"] / 2 + self._gap(slot, previous)
@@ -203,7 +210,6 @@ class Cell:
 
         site = r.row("site_width")
         self.width = round(math.ceil(round((previous.right + self.margin) / site, 6)) * site, 3)
-        self.order.extend(columns)
         self._draw_devices(columns)
         return self.width
 
@@ -242,14 +248,10 @@ class Cell:
                 if slot.wn and slot.wp:
                     l = min(slot.ln, slot.lp)
                     self._draw("GatPoly", column.x - l / 2, self.n_edge, column.x + l / 2, self.p_edge)
-                self._net(slot.net)
             elif isinstance(slot, Diff):
                 for row in "np":
                     net = getattr(slot, row)
-                    if net is None:
-                        continue
-                    self._net(net)
-                    if not slot.contact:
+                    if net is None or not slot.contact:
                         continue
                     y0, y1 = self._rows(row, column.heights[row])
                     self._draw("Activ", column.left, y0, column.right, y1)
@@ -282,9 +284,6 @@ class Cell:
         else:
             self._draw("Metal1", x - half, bottom, x + half, top)
         return bottom, top
-
-    def _net(self, net):
-        self.nets.setdefault(net, [])
 
     # wiring
 

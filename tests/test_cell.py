@@ -54,8 +54,9 @@ def test_columns_must_alternate():
     cell = Cell("isf_test_1", RULES)
     with pytest.raises(LayoutError, match="two diffusion columns"):
         cell.place([Diff("a", n="VSS"), Diff("b", n="Y")])
-    with pytest.raises(LayoutError, match="must follow a diffusion"):
-        Cell("isf_test_1", RULES).place([Gate("g", "A", 0.42, 0.13)])
+    with pytest.raises(LayoutError, match="lacks a diffusion"):
+        Cell("isf_test_1", RULES).place([Diff("a", n="VSS"), Gate("g", "A", 0.42, 0.13), Gate("h", "B", 0.42, 0.13),
+                                         Diff("b", n="Y")])
     with pytest.raises(LayoutError, match="last column"):
         Cell("isf_test_1", RULES).place([Diff("a", n="VSS"), Gate("g", "A", 0.42, 0.13), Diff("b", n="Y"), Break()])
 
@@ -104,3 +105,9 @@ def test_chain_refuses_impossible_sharing(shared):
     stages = [Stage(0.15, 0.13, 0.15, 0.13)] * 4
     with pytest.raises(LayoutError, match="can't share sources"):
         chain("isf_test_1", stages, shared=shared)
+
+
+def test_device_without_diffusion_on_a_side_fails():
+    cell = Cell("isf_test_1", RULES)
+    with pytest.raises(LayoutError, match="pmos lacks a diffusion"):
+        cell.place([Diff("s", n="VSS", p="VDD"), Gate("g", "A", 0.42, 0.13, 0.42, 0.13), Diff("d", n="Y")])
