@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import delay
+import delay_study
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "extracted"
@@ -61,16 +62,6 @@ ports = "X A VDD VSS"
 """
 
 
-def schematic(cell, stages):
-    lines = [f"* {cell}: extracted study candidate", f".subckt {cell} X A VDD VSS"]
-    nets = ["A", "int1", "int2", "int3", "X"]
-    for k, stage in enumerate(stages, start=1):
-        lines.append(f"XN{k} {nets[k]} {nets[k - 1]} VSS VSS sg13_lv_nmos w={stage.wn}u l={stage.ln}u ng=1 m=1")
-        lines.append(f"XP{k} {nets[k]} {nets[k - 1]} VDD VDD sg13_lv_pmos w={stage.wp}u l={stage.lp}u ng=1 m=1")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def candidate(name, weak, restoring, shared):
     """Draws, extracts and simulates one candidate in a project folder of its own."""
     cell = f"isf_study_{name.lower()}"
@@ -80,7 +71,8 @@ def candidate(name, weak, restoring, shared):
         (folder / part).mkdir(parents=True, exist_ok=True)
     layout = chain(cell, stages, shared=shared)
     layout.write(folder / "build" / "gds" / f"{cell}.gds")
-    (folder / "cells" / f"{cell}.spice").write_text(schematic(cell, stages))
+    text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
+    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: extracted study candidate\n" + text)
     (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell))
 
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
@@ -107,11 +99,11 @@ def main(argv=None):
     for name, weak, restoring, shared in chosen:
         try:
             width, figures = candidate(name, weak, restoring, shared)
-        except delay.BenchError as error:
+        except (delay.BenchError, delay_study.StudyError) as error:
             print(f"delay_extracted: {error}", file=sys.stderr)
             return 1
-        print(f"{name:5} {','.join(map(str, shared)):6} {weak:7.2f} {restoring:7.2f} {width:6.2f} {figures['delay_rise_ps']:7.1f} "
-              f"{figures['delay_fall_ps']:7.1f} {figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}", flush=True)
+        print(f"{name:5} {','.join(map(str, shared)):6} {weak:7.2f} {restoring:7.2f} {width:6.2f} "
+              f"{figures['delay_rise_ps']:7.1f} {figures['delay_fall_ps']:7.1f} {figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}", flush=True)
     return 0
 
 

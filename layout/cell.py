@@ -95,7 +95,7 @@ class Cell:
                           "p": round(self.p_far - self.p_edge, 3)}
         self.margin = max(r["Act.b"] / 2, r["pSD.c"] - r.row("psd_overhang"))
 
-    def _snap(self, value):
+    def snap(self, value):
         grid = self.rules["grid"]
         return round(math.ceil(round(value / grid, 6)) * grid, 3)
 
@@ -172,7 +172,7 @@ class Cell:
                 column.heights[row] = max(widths)
 
         # x positions
-        x = self.margin if start is None else max(self.margin, self._snap(start))
+        x = self.margin if start is None else max(self.margin, self.snap(start))
         previous = None
         for column in columns:
             slot = column.slot
@@ -190,7 +190,7 @@ class Cell:
                     raise LayoutError(f"{self.name} {slot.name}: two diffusion columns without a gate or break")
                 else:
                     centre = x + r["Cnt.c"] + half
-                column.x = self._snap(centre)
+                column.x = self.snap(centre)
                 column.left = column.x - half - (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
                 column.right = column.x + half + (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
                 if not slot.contact:
@@ -201,7 +201,7 @@ class Cell:
                     left = previous.x + r["Cnt.a"] / 2 + self._gap(slot, previous)
                 else:
                     left = previous.x + r["Gat.b"] / 2
-                column.left = self._snap(left)
+                column.left = self.snap(left)
                 column.right = round(column.left + length, 3)
                 column.x = round(column.left + length / 2, 3)
             previous = column
@@ -307,7 +307,7 @@ class Cell:
         """A poly contact on the track at x, with a poly bar to each gate."""
         r = self.rules
         y = self.tracks[track]
-        x = self._snap(x)
+        x = self.snap(x)
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
         half = r["Cnt.a"] / 2
         nets = {self.columns[g].slot.net for g in gates}
@@ -323,7 +323,7 @@ class Cell:
     def clear_of(self, gate):
         """Least x of a poly contact to the right of a gate that its pad can't touch."""
         r = self.rules
-        return self._snap(self.columns[gate].right + r["Gat.b"] + r["Cnt.d"] + r["Cnt.a"] / 2)
+        return self.snap(self.columns[gate].right + r["Gat.b"] + r["Cnt.d"] + r["Cnt.a"] / 2)
 
     def wire(self, track, x0, x1):
         """Metal1 along a track between two x positions."""
@@ -344,7 +344,7 @@ class Cell:
     def _label(self, net, x, y):
         index = self.layout.layer(*self.rules.layer("Metal1.text"))
         d = self.rules.dbu
-        self.top.shapes(index).insert(db.Text(net, d(self._snap(x)), d(self._snap(y))))
+        self.top.shapes(index).insert(db.Text(net, d(self.snap(x)), d(self.snap(y))))
 
     # frame
 

@@ -62,7 +62,7 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
     # a shared first stage leaves room at the left edge for the input contact and pin
     start = None
     if 0 in shared:
-        contact = cell._snap(r["Gat.b"] / 2 + r["Cnt.d"] + half)
+        contact = cell.snap(r["Gat.b"] / 2 + r["Cnt.d"] + half)
         pin_right = contact + half + r["M1.c1"]
         start = pin_right + r["M1.b"] - r["Cnt.c"]
     cell.place(slots, start)
