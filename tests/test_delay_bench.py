@@ -91,6 +91,23 @@ def test_negative_delay_fails():
         delay.figures(measures(delay_fall_s=-4.9e-9), VDD)
 
 
+@pytest.mark.parametrize("name, rail", [("settle_high_v", VDD), ("settle_low_v", 0.0)])
+def test_settle_limit_is_five_percent_of_the_supply(name, rail):
+    step = 0.001 * VDD
+    inside = rail - 0.05 * VDD + step if rail else 0.05 * VDD - step
+    past = rail - 0.05 * VDD - step if rail else 0.05 * VDD + step
+    delay.figures(measures(**{name: inside}), VDD)
+    with pytest.raises(delay.BenchError, match="settled"):
+        delay.figures(measures(**{name: past}), VDD)
+
+
+@pytest.mark.parametrize("name", ["delay_rise_s", "delay_fall_s"])
+def test_delay_just_positive_passes_and_zero_fails(name):
+    delay.figures(measures(**{name: 1e-15}), VDD)
+    with pytest.raises(delay.BenchError, match="non-positive"):
+        delay.figures(measures(**{name: 0.0}), VDD)
+
+
 def test_unsettled_output_fails():
     with pytest.raises(delay.BenchError, match="settled"):
         delay.figures(measures(settle_high_v=0.9), VDD)

@@ -259,3 +259,27 @@ def test_kit_inverter():
         assert lef["pins"][name]["DIRECTION"] == pin["DIRECTION"]
         assert lef["pins"][name]["ANTENNAGATEAREA"] == pin["ANTENNAGATEAREA"]
         assert lef["pins"][name]["ANTENNADIFFAREA"] == pin["ANTENNADIFFAREA"]
+
+
+GRID = round(RULES["grid"] * 1000)
+
+
+def test_pin_shape_one_grid_past_its_metal_fails():
+    drawn = inverter()
+    drawn["Metal1.pin"][4] = (330, 1600, 570 + GRID, 1900)
+    with pytest.raises(LefError, match="not covered by Metal1"):
+        write(drawn)
+
+
+def test_width_one_grid_past_whole_sites_fails():
+    drawn = inverter()
+    drawn["prBoundary"] = [(0, 0, WIDTH + GRID, HEIGHT)]
+    with pytest.raises(LefError, match="whole number"):
+        write(drawn)
+
+
+def test_height_one_grid_off_the_row_fails():
+    drawn = inverter()
+    drawn["prBoundary"] = [(0, 0, WIDTH, HEIGHT - GRID)]
+    with pytest.raises(LefError, match="not the row height"):
+        write(drawn)
