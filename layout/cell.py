@@ -16,11 +16,14 @@ class LayoutError(Exception):
 
 @dataclass
 class Diff:
-    """A diffusion column, contacted in each row where a net is given."""
+    """A diffusion column, contacted in each row where a net is given. A contacted column before
+    a break or at the end of the columns may have its p contact `shift` um right of its n contact,
+    with the p diffusion run out under it."""
     name: str
     n: str | None = None
     p: str | None = None
     contact: bool = True
+    shift: float = 0.0
 
 
 @dataclass
@@ -49,6 +52,10 @@ class Column:
     heights: dict = field(default_factory=dict)
     metal: dict = field(default_factory=dict)
 
+    def contact_x(self, row):
+        shift = getattr(self.slot, "shift", 0.0) if row == "p" else 0.0
+        return round(self.x + shift, 3)
+
 
 class Cell:
     def __init__(self, name, rules=None):
@@ -58,6 +65,7 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.columns = {}
+        self.placed = []
         self.width = None
         self._row_geometry()
 
@@ -79,6 +87,7 @@ class Cell:
         self.p_far = min(height - half_tie - r["Act.b"],
                          height - half_tie - r["Gat.d"] - r["Gat.c"],
                          r.row("psd_top") - r["pSD.c"],
+                         r.row("psd_top") - r["pSD.i"],
                          height - half_rail - r["M1.b"] - r["M1.c1"] + r["Cnt.c"])
 
         # two contact tracks between the rows, their poly pads one space apart
@@ -94,6 +103,19 @@ class Cell:
         self.max_width = {"n": round(self.n_edge - self.n_far, 3),
                           "p": round(self.p_far - self.p_edge, 3)}
         self.margin = max(r["Act.b"] / 2, r["pSD.c"] - r.row("psd_overhang"))
+
+        # wires between a row's diffusion and its rail, and the tallest diffusion that they pass.
+        # A rail is wider than 0.3 um, so a wire that runs along it for over 1 um keeps M1.e.
+        low = self.rail_inner["n"] + r["M1.e"]
+        high = self.rail_inner["p"] - r["M1.e"]
+        self.outer = {"n": (round(low, 3), round(low + r["M1.a"], 3)),
+                      "p": (round(high - r["M1.a"], 3), round(high, 3))}
+        self.outer_height = {
+            "n": round(self.n_edge - (self.outer["n"][1] + r["M1.b"] + r["M1.c1"] - r["Cnt.c"]), 3),
+            "p": round(self.outer["p"][0] - r["M1.b"] - r["M1.c1"] + r["Cnt.c"] - self.p_edge, 3)}
+
+        # a Via1 landed anywhere on a signal pin keeps half a Metal1 space from the cell's sides
+        self.pin_margin = self.snap(r["V1.a"] / 2 + max(r["V1.c"], r["V1.c1"]) + r["M1.b"] / 2)
 
     def snap(self, value):
         grid = self.rules["grid"]
@@ -129,11 +151,18 @@ class Cell:
         if gate.wn == 0 and gate.wp == 0:
             raise LayoutError(f"{self.name} {gate.name}: gate has no device")
 
-    def place(self, slots, start=None):
+    def place(self, slots, start=None, end=0.0):
         """Places the columns left to right, at the least pitch that the rules allow, with the
-        first diffusion at `start` or at the least margin from the left edge."""
+        first diffusion at `start` or at the least margin from the left edge. A later call goes
+        on to the right of the columns already placed and starts with a break, after which its
+        first diffusion is at `start` or at the least space. The right edge is at least `end` past
+        the centre of the last column."""
         r = self.rules
         contact_height = r["Cnt.a"] + 2 * r["Cnt.c"]
+        previous = self.placed[-1] if self.placed else None
+        if previous is not None:
+            if not slots or not isinstance(slots[0], Break):
+                raise LayoutError(f"{self.name}: columns placed after others must start with a break")
         columns = [Column(slot) for slot in slots]
         for column in columns:
             if isinstance(column.slot, Gate):
@@ -142,6 +171,22 @@ class Cell:
                 if column.slot.name in self.columns:
                     raise LayoutError(f"{self.name}: column {column.slot.name} is placed twice")
                 self.columns[column.slot.name] = column
+
+        # a shifted p contact leaves no room for a gate after it
+        for i, column in enumerate(columns):
+            slot = column.slot
+            if not isinstance(slot, Diff) or not slot.shift:
+                continue
+            following = columns[i + 1].slot if i + 1 < len(columns) else None
+            if not slot.contact or slot.p is None or not (following is None or isinstance(following, Break)):
+                raise LayoutError(f"{self.name} {slot.name}: only a contacted p diffusion before a break or at the "
+                                  f"end of the columns can shift its contact")
+            if slot.shift < 0:
+                raise LayoutError(f"{self.name} {slot.name}: shift {slot.shift} um is negative")
+            try:
+                r.dbu(slot.shift)
+            except RuleError as error:
+                raise LayoutError(f"{self.name} {slot.name}: {error}") from None
 
         # every device sits between two diffusion columns of its row
         for i, column in enumerate(columns):
@@ -173,13 +218,14 @@ class Cell:
 
         # x positions
         x = self.margin if start is None else max(self.margin, self.snap(start))
-        previous = None
         for column in columns:
             slot = column.slot
             if isinstance(slot, Break):
                 if not isinstance(previous, Column) or not isinstance(previous.slot, Diff):
                     raise LayoutError(f"{self.name}: a break must follow a diffusion column")
                 x = previous.right + r["Act.b"]
+                if start is not None and column is columns[0]:
+                    x = max(x, self.snap(start))
                 previous = "break"
                 continue
             if isinstance(slot, Diff):
@@ -192,7 +238,7 @@ class Cell:
                     centre = x + r["Cnt.c"] + half
                 column.x = self.snap(centre)
                 column.left = column.x - half - (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
-                column.right = column.x + half + (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
+                column.right = column.x + half + (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2) + slot.shift
                 if not slot.contact:
                     column.left = column.right = column.x
             else:
@@ -209,7 +255,9 @@ class Cell:
             raise LayoutError(f"{self.name}: the last column must be a contacted diffusion")
 
         site = r.row("site_width")
-        self.width = round(math.ceil(round((previous.right + self.margin) / site, 6)) * site, 3)
+        right = max(previous.right + self.margin, previous.x + end)
+        self.width = round(math.ceil(round(right / site, 6)) * site, 3)
+        self.placed += columns
         self._draw_devices(columns)
         return self.width
 
@@ -254,8 +302,9 @@ class Cell:
                     if net is None or not slot.contact:
                         continue
                     y0, y1 = self._rows(row, column.heights[row])
-                    self._draw("Activ", column.left, y0, column.right, y1)
-                    column.metal[row] = self._contacts(row, column.x, y0, y1, net)
+                    right = column.right - (slot.shift if row == "n" else 0.0)
+                    self._draw("Activ", column.left, y0, right, y1)
+                    column.metal[row] = self._contacts(row, column.contact_x(row), y0, y1, net)
 
     def _contacts(self, row, x, y0, y1, net):
         r = self.rules
@@ -300,8 +349,104 @@ class Cell:
             raise LayoutError(f"{self.name}: {name} is not a diffusion column in both rows")
         if column.slot.n != column.slot.p:
             raise LayoutError(f"{self.name} {name}: rows carry {column.slot.n} and {column.slot.p}")
+        if column.slot.shift:
+            raise LayoutError(f"{self.name} {name}: the p contact is shifted off the n contact")
         half = self.rules["Cnt.a"] / 2
         self._draw("Metal1", column.x - half, column.metal["n"][0], column.x + half, column.metal["p"][1])
+
+    def _contacted(self, name, row):
+        column = self.columns.get(name)
+        if column is None or not isinstance(column.slot, Diff) or row not in column.metal:
+            raise LayoutError(f"{self.name}: {name} has no contact in the {row} row")
+        return column
+
+    def rail_strap(self, name, row):
+        """Joins a VDD contact in the n row, or a VSS contact in the p row, to its rail across the
+        other row."""
+        r = self.rules
+        column = self._contacted(name, row)
+        other = "p" if row == "n" else "n"
+        net = getattr(column.slot, row)
+        if net != SUPPLIES[other]:
+            raise LayoutError(f"{self.name} {name}: {net} in the {row} row has no rail across the {other} row")
+        x = column.contact_x(row)
+        if other in column.metal and getattr(column.slot, other) != net:
+            apart = round(abs(column.contact_x(other) - x) - r["Cnt.a"], 3)
+            if apart < r["M1.b"]:
+                raise LayoutError(f"{self.name} {name}: the {net} strap passes {apart} um from the "
+                                  f"{getattr(column.slot, other)} contact, under M1.b {r['M1.b']} um")
+        half = r["Cnt.a"] / 2
+        bottom, top = column.metal[row]
+        if row == "n":
+            self._draw("Metal1", x - half, bottom, x + half, self.rail_inner["p"])
+        else:
+            self._draw("Metal1", x - half, self.rail_inner["n"], x + half, top)
+
+    def lengthen(self, name, row):
+        """Lengthens a contact's Metal1 toward its rail until it alone meets M1.d."""
+        r = self.rules
+        column = self._contacted(name, row)
+        bottom, top = column.metal[row]
+        need = self.snap(r["M1.d"] / r["Cnt.a"])
+        if round(top - bottom, 3) >= need:
+            return
+        if row == "n":
+            bottom = round(top - need, 3)
+        else:
+            top = round(bottom + need, 3)
+        if bottom < self.outer["n"][0] or top > self.outer["p"][1]:
+            raise LayoutError(f"{self.name} {name}: no room toward the rail for the Metal1 area of the {row} contact")
+        x = column.contact_x(row)
+        half = r["Cnt.a"] / 2
+        self._draw("Metal1", x - half, bottom, x + half, top)
+        column.metal[row] = (bottom, top)
+
+    def outer_wire(self, row, first, second):
+        """Joins the contacts of two columns in a row on Metal1 run between the row's diffusion and
+        its rail. Every other contact that the wire passes must sit on a diffusion short enough to
+        clear it by M1.b."""
+        r = self.rules
+        ends = [self._contacted(name, row) for name in (first, second)]
+        nets = {getattr(column.slot, row) for column in ends}
+        if len(nets) != 1:
+            raise LayoutError(f"{self.name}: {first} and {second} carry {sorted(nets)} in the {row} row")
+        net = nets.pop()
+        x0, x1 = sorted(column.contact_x(row) for column in ends)
+        other = "p" if row == "n" else "n"
+        reach = r["Cnt.a"] + r["M1.b"]
+        limit = self.outer_height[row]
+        for column in self.placed:
+            slot = column.slot
+            if not isinstance(slot, Diff) or any(column is end for end in ends):
+                continue
+
+            # a supply contact of this row, or one of the other row that is strapped across it
+            for side in (row, other):
+                if side in column.metal and getattr(slot, side) == SUPPLIES[row] \
+                        and x0 - reach < column.contact_x(side) < x1 + reach:
+                    raise LayoutError(f"{self.name}: the {net} wire crosses the {SUPPLIES[row]} strap of {slot.name}")
+
+            if row not in column.metal or getattr(slot, row) == net:
+                continue
+            if not x0 - reach < column.contact_x(row) < x1 + reach:
+                continue
+            if column.heights[row] > limit:
+                raise LayoutError(f"{self.name} {slot.name}: the {row} diffusion is {column.heights[row]} um wide, over the "
+                                  f"{limit} um that clears the {net} wire beside the rail")
+            bottom, top = column.metal[row]
+            if (row == "n" and bottom < self.outer["n"][1] + r["M1.b"]) or (row == "p" and top > self.outer["p"][0] - r["M1.b"]):
+                raise LayoutError(f"{self.name} {slot.name}: the {row} contact's Metal1 comes within M1.b of the {net} wire")
+
+        y0, y1 = self.outer[row]
+        half = r["Cnt.a"] / 2
+        self._draw("Metal1", x0 - half, y0, x1 + half, y1)
+        for column in ends:
+            x = column.contact_x(row)
+            bottom, top = column.metal[row]
+            if row == "n":
+                self._draw("Metal1", x - half, y0, x + half, bottom)
+            else:
+                self._draw("Metal1", x - half, top, x + half, y1)
 
     def gate_contact(self, gates, x, track):
         """A poly contact on the track at x, with a poly bar to each gate."""
@@ -313,8 +458,14 @@ class Cell:
         nets = {self.columns[g].slot.net for g in gates}
         if len(nets) != 1:
             raise LayoutError(f"{self.name}: gates {gates} carry {sorted(nets)}")
+        net = nets.pop()
         left = min([x - pad] + [self.columns[g].left for g in gates])
         right = max([x + pad] + [self.columns[g].right for g in gates])
+        for column in self.placed:
+            slot = column.slot
+            if isinstance(slot, Gate) and slot.net != net \
+                    and round(column.left - right, 3) < r["Gat.b"] and round(left - column.right, 3) < r["Gat.b"]:
+                raise LayoutError(f"{self.name}: the poly bar of {net} on track {track} reaches gate {slot.name} ({slot.net})")
         self._draw("GatPoly", left, y - pad, right, y + pad)
         self._draw("Cont", x - half, y - half, x + half, y + half)
         self._draw("Metal1", x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
@@ -340,6 +491,17 @@ class Cell:
         self._draw("Metal1", x0, y0, x1, y1)
         self._draw("Metal1.pin", x0, y0, x1, y1)
         self._label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def signal_pin(self, net, x0, y0, x1, y1):
+        """A pin kept pin_margin inside both sides of the cell."""
+        if self.width is None:
+            raise LayoutError(f"{self.name}: place the columns before the pins")
+        if round(x0, 3) < self.pin_margin or round(x1, 3) > round(self.width - self.pin_margin, 3):
+            raise LayoutError(f"{self.name}: pin {net} from x = {round(x0, 3)} to {round(x1, 3)} um comes within "
+                              f"{self.pin_margin} um of a side")
+        if round(x1 - x0, 3) <= 0 or round(y1 - y0, 3) <= 0:
+            raise LayoutError(f"{self.name}: pin {net} is empty")
+        self.pin(net, x0, y0, x1, y1)
 
     def _label(self, net, x, y):
         index = self.layout.layer(*self.rules.layer("Metal1.text"))

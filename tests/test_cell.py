@@ -111,3 +111,80 @@ def test_device_without_diffusion_on_a_side_fails():
     cell = Cell("isf_test_1", RULES)
     with pytest.raises(LayoutError, match="pmos lacks a diffusion"):
         cell.place([Diff("s", n="VSS", p="VDD"), Gate("g", "A", 0.42, 0.13, 0.42, 0.13), Diff("d", n="Y")])
+
+
+SHIFT = round(RULES["Cnt.a"] + RULES["M1.b"], 3)
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def shifted_pair(shift):
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("inner", n="Y", p="Z"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13),
+                Diff("outer", n="VDD", p="VSS", shift=shift)])
+    cell.rail_strap("outer", "n")
+    cell.rail_strap("outer", "p")
+    return cell
+
+
+def test_shift_is_refused_before_a_gate():
+    with pytest.raises(LayoutError, match="can shift its contact"):
+        Cell("isf_test_1", RULES).place([Diff("s", n="VSS", p="VDD", shift=SHIFT), Gate("g", "A", 0.15, 0.13, 0.15, 0.13),
+                                         Diff("d", n="Y", p="Y")])
+
+
+def test_shift_is_taken_before_a_break():
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("s", n="VSS", p="VDD"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("d", n="Y", p="Y", shift=SHIFT),
+                Break(), Diff("t", n="VSS", p="VDD"), Gate("h", "Y", 0.15, 0.13, 0.15, 0.13), Diff("e", n="Z", p="Z")])
+    assert cell.columns["d"].contact_x("p") == round(cell.x("d") + SHIFT, 3)
+    with pytest.raises(LayoutError, match="shifted off"):
+        cell.strap("d")
+
+
+def test_rail_straps_of_a_shifted_column_keep_m1_b():
+    cell = shifted_pair(SHIFT)
+    metal = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1")))).merged()
+    vdd = metal.interacting(db.Region(db.Box(0, nm(3.5), nm(cell.width), nm(3.55))))
+    vss = metal.interacting(db.Region(db.Box(0, nm(0.23), nm(cell.width), nm(0.28))))
+    assert vdd.count() == 1 and vss.count() == 1 and (vdd & vss).is_empty()
+    assert vdd.separation_check(vss, nm(RULES["M1.b"])).is_empty()
+    assert not vdd.separation_check(vss, nm(RULES["M1.b"]) + 5).is_empty()
+    with pytest.raises(LayoutError, match="under M1.b"):
+        shifted_pair(round(SHIFT - GRID, 3))
+
+
+def test_later_columns_start_with_a_break():
+    cell = inverter()
+    with pytest.raises(LayoutError, match="start with a break"):
+        cell.place([Diff("t", n="VSS", p="VDD"), Gate("h", "Y", 0.15, 0.13, 0.15, 0.13), Diff("e", n="Z", p="Z")])
+
+
+def test_poly_bar_refuses_a_gate_of_another_net():
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("s", n="VSS", p="VDD"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("d", n="Y", p="Y"),
+                Gate("h", "B", 0.15, 0.13, 0.15, 0.13), Diff("e", n="VSS", p="VDD")])
+    with pytest.raises(LayoutError, match="reaches gate h"):
+        cell.gate_contact(["g"], cell.x("d"), "low")
+
+
+def test_outer_wire_refuses_to_cross_a_rail_strap():
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("a", n="Y", p="Y"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("s", n="VSS", p="VDD"),
+                Gate("h", "A", 0.15, 0.13, 0.15, 0.13), Diff("b", n="Y", p="Y")])
+    with pytest.raises(LayoutError, match="crosses the VSS strap of s"):
+        cell.outer_wire("n", "a", "b")
+
+
+def test_signal_pin_just_past_the_margin_fails():
+    cell = inverter()
+    margin = cell.pin_margin
+    assert margin == 0.235
+    cell.signal_pin("A", margin, 1.4, 0.4, 1.6)
+    with pytest.raises(LayoutError, match="within"):
+        cell.signal_pin("A", round(margin - GRID, 3), 1.4, 0.4, 1.6)
+    cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin, 3), 1.6)
+    with pytest.raises(LayoutError, match="within"):
+        cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin + GRID, 3), 1.6)
