@@ -100,6 +100,17 @@ def number(value):
     return f"{value:.9g}"
 
 
+def fill(template, values):
+    """Template text with every @field@ replaced; a field left over is an error."""
+    text = template.read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise BenchError(f"template {template.name} has unfilled fields: {', '.join(sorted(set(left)))}")
+    return text
+
+
 def write_deck(folder, cell, netlist, header, vdd, temp):
     ramp = SLEW / 0.6
     values = {
@@ -120,15 +131,8 @@ def write_deck(folder, cell, netlist, header, vdd, temp):
         "max_step": "2p",
         "stop": number(FALL_START + WINDOW),
     }
-    text = TEMPLATE.read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@\w+@", text)
-    if left:
-        raise BenchError(f"template {TEMPLATE.name} has unfilled fields: {', '.join(sorted(set(left)))}")
-
     deck = folder / "delay.sp"
-    deck.write_text(text)
+    deck.write_text(fill(TEMPLATE, values))
     return deck
 
 
@@ -151,8 +155,8 @@ def write_header(folder, process):
     return header
 
 
-def run(cell, netlist, folder, vdd, temp, process=None, header=None):
-    """Simulate one cell and return its figures; `header` wins over `process` when both are given."""
+def prepare(netlist, folder, process=None, header=None):
+    """Resolved netlist, run folder and model header, with the folder's .spiceinit written."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} not found")
@@ -165,26 +169,36 @@ def run(cell, netlist, folder, vdd, temp, process=None, header=None):
     if not header.is_file():
         raise BenchError(f"model header {header} not found")
     write_spiceinit(folder)
-    deck = write_deck(folder, cell, netlist, header, vdd, temp)
+    return netlist, folder, header
 
+
+def ngspice(deck, names):
+    """Runs one deck in its own folder and returns the measures that it must print."""
+    folder = deck.parent
+    log = deck.with_suffix(".log")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found on PATH") from None
-    (folder / "delay.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = "\n".join(result.stderr.strip().splitlines()[-5:])
-        raise BenchError(f"ngspice failed with exit code {result.returncode} in {folder}\n{tail}")
-
+        raise BenchError(f"ngspice failed with exit code {result.returncode} on {deck}\n{tail}")
     try:
-        measures = parse_measures(result.stdout)
+        return parse_measures(result.stdout, names)
     except BenchError as error:
-        raise BenchError(f"{error} (log in {folder / 'delay.log'})") from None
-    return figures(measures, vdd)
+        raise BenchError(f"{error} (log in {log})") from None
 
 
-def settings(args):
+def run(cell, netlist, folder, vdd, temp, process=None, header=None):
+    """Simulate one cell and return its figures; `header` wins over `process` when both are given."""
+    netlist, folder, header = prepare(netlist, folder, process, header)
+    deck = write_deck(folder, cell, netlist, header, vdd, temp)
+    return figures(ngspice(deck, MEASURES), vdd)
+
+
+def settings(args, bench="delay"):
     """Netlist, corner and run folder from the command line, else from signoff's variables."""
     environ = os.environ
     netlist = args.netlist or environ.get("SIGNOFF_NETLIST")
@@ -210,7 +224,7 @@ def settings(args):
     else:
         raise BenchError("no corner: give --corner or set SIGNOFF_CORNER")
 
-    folder = args.dir or environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / "delay" / f"{args.cell}_{corner}"
+    folder = args.dir or environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / bench / f"{args.cell}_{corner}"
     return netlist, folder, vdd, temp, process, header
 
 

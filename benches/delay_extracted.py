@@ -8,12 +8,14 @@ from pathlib import Path
 
 import delay
 import delay_study
+import filter_study
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "extracted"
 CORNER = "typ_1p20V_25C"
 
 sys.path.insert(0, str(ROOT))
+from layout.cell import LayoutError  # noqa: E402
 from layout.delay import Stage, chain  # noqa: E402
 
 # weak and restoring stage lengths in um, and the stages that share a source with the next;
@@ -48,18 +50,17 @@ CANDIDATES = [
     ("H5", 0.60, 0.35, PAIRS),
 ]
 
-CONFIG = """kind = "cells"
-kit = "ihp-sg13g2"
-
-[library]
-cells = ["{cell}"]
-layout = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-
-[[cell]]
-name = "{cell}"
-ports = "X A VDD VSS"
-"""
+# restoring stage as the filter's Schmitt trigger, drawn by layout/filter.py with the delay cells'
+# input and output stages: weak L, stack n and p widths, feedback pair 0.15/1.0
+SCHMITT = [
+    ("S1", 0.15, 0.15, 0.15),
+    ("S2", 0.13, 0.15, 0.15),
+    ("S3", 0.40, 0.15, 0.15),
+    ("S4", 0.50, 0.15, 0.15),
+    ("S5", 0.13, 0.30, 0.30),
+    ("S6", 0.20, 0.30, 0.30),
+    ("S7", 0.15, 0.30, 0.45),
+]
 
 
 def candidate(name, weak, restoring, shared):
@@ -73,7 +74,7 @@ def candidate(name, weak, restoring, shared):
     layout.write(folder / "build" / "gds" / f"{cell}.gds")
     text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: extracted study candidate\n" + text)
-    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell))
+    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell))
 
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)
@@ -85,25 +86,52 @@ def candidate(name, weak, restoring, shared):
     return layout.width, figures
 
 
+def schmitt_candidate(name, weak, stack_n, stack_p):
+    cell = f"isf_study_{name.lower()}"
+    d = filter_study.d
+    sizes = filter_study.sizes(d(0.15, weak), d(0.15, weak), d(stack_n, 0.13), d(stack_p, 0.13),
+                               d(0.15, 1.0), d(0.15, 1.0), OUTPUT)
+    folder = FOLDER / name
+    netlist = filter_study.extract(folder, cell, sizes)
+    process, vdd, temp = delay.CORNERS[CORNER]
+    figures = delay.run(cell, netlist, folder / "run", vdd, temp, process)
+    return filter_study.filter_cell(cell, sizes).width, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="candidates to run (default: all)")
     args = parser.parse_args(argv)
-    chosen = [c for c in CANDIDATES if not args.names or c[0] in args.names]
-    if args.names and len(chosen) != len(args.names):
-        print("delay_extracted: unknown candidate", file=sys.stderr)
+    known = [c[0] for c in CANDIDATES + SCHMITT]
+    unknown = [name for name in args.names if name not in known]
+    if unknown:
+        print(f"delay_extracted: unknown candidates {', '.join(unknown)}", file=sys.stderr)
         return 1
+
+    def wanted(name):
+        return not args.names or name in args.names
+
+    def measured(width, figures):
+        return (f"{width:6.2f} {figures['delay_rise_ps']:7.1f} {figures['delay_fall_ps']:7.1f} "
+                f"{figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}")
 
     print(f"{'name':5} {'shared':6} {'weak L':>7} {'rest. L':>7} {'width':>6} {'rise':>7} {'fall':>7} "
           f"{'delay_ps':>8} {'energy_fj':>9}")
-    for name, weak, restoring, shared in chosen:
-        try:
-            width, figures = candidate(name, weak, restoring, shared)
-        except (delay.BenchError, delay_study.StudyError) as error:
-            print(f"delay_extracted: {error}", file=sys.stderr)
-            return 1
-        print(f"{name:5} {','.join(map(str, shared)):6} {weak:7.2f} {restoring:7.2f} {width:6.2f} "
-              f"{figures['delay_rise_ps']:7.1f} {figures['delay_fall_ps']:7.1f} {figures['delay_ps']:8.1f} {figures['energy_fj']:9.2f}", flush=True)
+    try:
+        for name, weak, restoring, shared in CANDIDATES:
+            if wanted(name):
+                result = measured(*candidate(name, weak, restoring, shared))
+                print(f"{name:5} {','.join(map(str, shared)):6} {weak:7.2f} {restoring:7.2f} {result}", flush=True)
+
+        print(f"\n{'name':5} {'weak L':>6} {'stack W':>9} {'width':>6} {'rise':>7} {'fall':>7} "
+              f"{'delay_ps':>8} {'energy_fj':>9}")
+        for name, weak, stack_n, stack_p in SCHMITT:
+            if wanted(name):
+                result = measured(*schmitt_candidate(name, weak, stack_n, stack_p))
+                print(f"{name:5} {weak:6.2f} {stack_n:4.2f}/{stack_p:4.2f} {result}", flush=True)
+    except (delay.BenchError, delay_study.StudyError, LayoutError) as error:
+        print(f"delay_extracted: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

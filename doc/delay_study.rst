@@ -224,6 +224,36 @@ H4   0,2    0.50   0.40        4.32       426.5     451.6     439.1    8.15
 H5   0,2    0.60   0.35        4.32       457.7     441.9     449.8    8.26
 ==== ====== ====== =========== ========== ========= ========= ======== =========
 
+Schmitt trigger on extracted layouts
+------------------------------------
+
+The restoring stage was also drawn as the Schmitt trigger of the transient filter, with the
+filter's layout (layout/filter.py), the input stage above, the output stage n 0.56/0.13 and
+p 0.84/0.13, and a feedback pair of 0.15/1.0 um, which is the weak feedback that the filter study
+found cheapest (doc/filter_study.rst). The weak stage is one device a side of the length given,
+0.15 um wide, and each input-stack device of the Schmitt trigger is 0.13 um long. The table was
+made on 2026-12-19 by ``python3 benches/delay_extracted.py S1 S2 S3 S4 S5 S6 S7 G1 H1``, which
+also reran G1 and H1 with the figures above.
+
+==== ====== =========== ========== ========= ========= ======== =========
+name weak L stack W n/p width (um) rise (ps) fall (ps) delay_ps energy_fj
+==== ====== =========== ========== ========= ========= ======== =========
+S1   0.15   0.15/0.15   6.72       260.8     327.4     294.1    8.56
+S2   0.13   0.15/0.15   6.72       245.7     323.0     284.3    8.49
+S3   0.40   0.15/0.15   7.20       417.2     382.1     399.6    9.52
+S4   0.50   0.15/0.15   7.20       480.0     406.3     443.1    9.87
+S5   0.13   0.30/0.30   6.72       258.3     311.9     285.1    9.69
+S6   0.20   0.30/0.30   7.20       324.1     330.7     327.4    10.03
+S7   0.15   0.30/0.45   6.72       292.6     280.2     286.4    10.27
+==== ====== =========== ========== ========= ========= ======== =========
+
+The Schmitt trigger cannot reach the 200 ps class. With the shortest weak stage it still takes
+284 ps, because its stacked inputs and the feedback pair slow the switching of the restoring
+stage itself, and wider stacks load int2 and fight longer (S5 to S7). In the 400 ps class it costs
+1.6 fJ more than the inverter at about the same delay (S4 at 443 ps and 9.87 fJ against H1 at
+458 ps and 8.29 fJ), and it needs 14 or 15 sites against 9. The extracted layouts confirm the
+schematic finding, so the inverter is kept.
+
 Chosen cells
 ------------
 

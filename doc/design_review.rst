@@ -31,9 +31,10 @@ First review of the plan
      - high
      - Four inversions in both. The delay cells are an input inverter, a weak stage, a restoring
        stage and an output inverter.
-     - delay cells: the schematics in cells/ and their LVS in signoff (drawn group), and the
-       delay bench (benches/delay.py), which fails when X has not reached A's level at the end
-       of either edge's window. Filter: not covered yet.
+     - The schematics in cells/ and their LVS in signoff (drawn group), and the delay bench
+       (benches/delay.py), which fails when X has not reached A's level at the end of either
+       edge's window. benches/setfilt.py runs the same edges on isf_setfilt_1 before its pulse
+       search, so the filter is covered in the same way (spec group of ``signoff run``).
    * - R3
      - OpenROAD removed delay and filter cells as buffers during floorplan and placement.
      - high
@@ -67,7 +68,11 @@ First review of the plan
      - high
      - reject_ps is the smaller polarity, latch_reject is 200 ps, the bypass keeps the input
        stacks of S, and the row is tightened between the clean and bypassed figures.
-     - not covered yet (no filter or latch)
+     - Filter: benches/setfilt.py takes reject_ps as the smaller polarity (tests in
+       tests/test_setfilt_bench.py, both orders), and tests/faults/setfilt_schmitt_bypass.patch
+       removes only the feedback pair of S. In the ``signoff run`` of 2026-12-19 the bypass
+       turned spec:setfilt_reject from 218.8 ps to 195.3 ps at the fast corner, so the fault is
+       caught without tightening the row. Latch: not covered yet.
    * - R8
      - A part-3 upset reappeared on Q at the next rise of GATE, for 370 to 660 ps.
      - medium
@@ -101,14 +106,16 @@ First review of the plan
      - A Schmitt trigger may not save energy in a delay cell.
      - medium
      - The delay study compares S and a plain inverter as the restoring stage.
-     - doc/delay_study.rst, at schematic level so far (``python3 benches/delay_study.py``)
+     - doc/delay_study.rst, on schematics (``python3 benches/delay_study.py``) and on extracted
+       layouts, where the Schmitt candidates S1 to S7 cost 1.6 fJ more than an inverter in the
+       400 ps class and cannot reach the 200 ps class (``python3 benches/delay_extracted.py``)
 
 Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification found two cases in the hardened latch, which
-is not built yet. Both are rules of the latch's design, and both stay on the pending list with
-the latch's Liberty until it is characterised.
+is not built yet. Both are rules of the latch's design. The first stays on the pending list with
+the latch's Liberty and the second with its strike bench until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +139,76 @@ the latch's Liberty until it is characterised.
        the output inverter, well before the Liberty's GATE-to-Q delay, so a latch fed by it can
        capture the struck value as a hold race.
      - high
-     - The earliest movement of Q after GATE rises with part 3 flipped is measured at each
-       corner and used as the GATE-to-Q delay of a separate minimum-delay Liberty for hold
-       analysis.
-     - not built yet (isf:arcs in signoff/pending)
+     - The plan takes a different fix. R, a clocked C-element from int1 and int4 to int3, pulls
+       part 3 back to the value that parts 1 and 2 hold, so a flipped part 3 is restored while
+       the latch holds. The strike bench judges Q through the next GATE rise and publishes
+       restore_ps, the time R needs. The minimum-delay Liberty is not built.
+     - not built yet (isf:spec:latch_upsets in signoff/pending)
+
+Review of the filter's rejection mechanism
+------------------------------------------
+
+The first schematic sizing of isf_setfilt_1 found its least energy (9.99 fJ, candidate F2 in
+doc/filter_study.rst) where I3 is short and a weak S slews qi slowly into the output stage, so
+that the rejection came from qi and not from int3's ramp to the far threshold of S. Building that
+family would have changed the plan's account of the filter, so one reviewer who had no part in it
+compared F2 with a cell of the plan's kind (G5, I3 of 3.0 and 1.2 um) on schematic decks before
+anything was drawn. The plan was kept. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - F2 lets partial glitches through. At the fast corner a negative pulse of 200 ps moved X by
+       31% of the supply and 220 ps by 51%, so X carried runts for pulses from about 170 to
+       260 ps while reject_ps counted them as rejected. G5's band was about 25 ps wide.
+     - high
+     - The F family was dropped and the filter is sized with a slow int3, as the plan has it.
+       The bench also prints reject_quiet_ps, the widest pulse that moves X by less than 10% of
+       the supply, and the project holds it to at least 200 ps at every corner in its own row
+       setfilt_quiet (signoff/isf.toml).
+     - setfilt_quiet in ``signoff run`` of 2026-12-19: 205.7 ps at the fast corner
+   * - F2
+     - F2's strong I3 would defeat the latch's R. With part 3 flipped and 1 stored, int3 settled
+       at 12% to 73% of the supply for R widths of 0.15 to 1.0 um (fast), so part 3 stayed
+       flipped until GATE rose. G5's long I3 let R pull int3 to 84% with 0.15 um devices.
+     - high
+     - The F family was dropped. The filter's I3 is n 0.15/1.7 and p 0.15/0.55 um. R is sized
+       against the latch's own I3 when the latch is built.
+     - not covered yet (the latch is not built)
+   * - F3
+     - A smaller load shortens the rejected width. F2 fell from 218.8 ps at 5 fF to 208.3 ps at
+       1 fF (fast).
+     - medium
+     - None needed for the chosen cell, which keeps 9% over the row at 5 fF. Its extracted
+       netlist rejects 214.8 ps at 1 fF and 218.8 ps at 5 fF at the fast corner (a run of
+       benches/setfilt.py functions with the bench load set to 1 fF, not a committed script).
+     - the same run, recorded in doc/filter_study.rst
+   * - F4
+     - Trains of short pulses nearly got through F2 (45% of the supply for eight 100 ps negative
+       pulses with 150 ps gaps, fast). At 50% duty both F2 and G5 flipped X on one polarity.
+     - medium
+     - No bench row is added, because a train at 50% duty carries its mean level through any
+       low-pass filter. The chosen cell was run once with eight pulses at the fast corner on its
+       extracted netlist: X moved by at most 0.5% of the supply for 100 ps pulses with 150 ps
+       gaps and for 180 ps pulses with 270 ps gaps, both polarities, and a positive train of
+       150 ps pulses with 150 ps gaps flipped X.
+     - the same run, recorded in doc/filter_study.rst
+   * - F5
+     - A 10 ns input ramp with 150 mV of 1 GHz ripple made F2 switch twice in one of 18 cases at
+       the fast corner. G5 was clean in all 18.
+     - low
+     - None. The ripple's half-period is longer than either cell's rejected width.
+     - not covered
+
+The reviewer also checked and dropped: the bypass fault failed the row at the fast corner for
+both families (F2 218.8 to 177.1 ps, G5 213.5 to 196.6 ps), the hysteresis of S differed by at most
+0.05 V between them, a 0.3 pF load raised the rejected width of both, and under the kit's
+mismatch models both rejected every one of 24 samples at 200 ps. Nothing was run on extracted
+netlists in that review.
