@@ -74,7 +74,7 @@ def candidate(name, weak, restoring, shared):
     layout.write(folder / "build" / "gds" / f"{cell}.gds")
     text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: extracted study candidate\n" + text)
-    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell))
+    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=filter_study.PORTS))
 
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)

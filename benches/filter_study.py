@@ -164,8 +164,9 @@ schematic = "cells/{{cell}}.spice"
 
 [[cell]]
 name = "{cell}"
-ports = "X A VDD VSS"
+ports = "{ports}"
 """
+PORTS = "X A VDD VSS"
 
 
 def extract(folder, cell, sizes):
@@ -175,7 +176,7 @@ def extract(folder, cell, sizes):
     filter_cell(cell, sizes).write(folder / "build" / "gds" / f"{cell}.gds")
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by benches/filter_study.py\n"
                                                      + netlist(cell, sizes))
-    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell))
+    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=PORTS))
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)
     path = folder / "build" / "extracted" / f"{cell}.spice"

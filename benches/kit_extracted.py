@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 import delay
+import filter_study
 import setfilt
 from delay import BenchError
 
@@ -27,19 +28,6 @@ REJECT_COLUMNS = ("reject_rise_ps", "reject_fall_ps", "reject_ps", "reject_quiet
 DIGITS = {"delay_ps": 1, "energy_fj": 2}
 NOT_RUN = "-"
 FAILED = "error"
-
-CONFIG = """kind = "cells"
-kit = "ihp-sg13g2"
-
-[library]
-cells = ["{cell}"]
-layout = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-
-[[cell]]
-name = "{cell}"
-ports = "{ports}"
-"""
 
 
 def library():
@@ -94,7 +82,7 @@ def project(cell, folder):
     copy_layout(cell, gds, folder / "build" / "gds" / f"{cell}.gds")
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: copied from {cdl} by benches/kit_extracted.py\n"
                                                      + text)
-    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=" ".join(ports)))
+    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=" ".join(ports)))
 
 
 def extract(cell):

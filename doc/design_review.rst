@@ -153,7 +153,7 @@ doc/filter_study.rst) where I3 is short and a weak S slews qi slowly into the ou
 that the rejection came from qi and not from int3's ramp to the far threshold of S. Building that
 family would have changed the plan's account of the filter, so one reviewer who had no part in it
 compared F2 with a cell of the plan's kind (G5, I3 of 3.0 and 1.2 um) on schematic decks before
-anything was drawn. The plan was kept. Findings and what was done:
+that family was drawn. The plan was kept. Findings and what was done:
 
 .. list-table::
    :header-rows: 1

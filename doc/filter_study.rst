@@ -254,7 +254,7 @@ Weak I3 or weak S
     The least energy on schematics came from a short I3 and a weak S with long stacks (F2,
     9.99 fJ at 221 and 219 ps). There int3 crosses the far threshold of S about 130 ps after the
     edge on A, and the rest of the rejection comes from qi, which S slews slowly into the gates
-    of the output stage. That family was reviewed before anything was drawn
+    of the output stage. That family went to a design review before it was drawn
     (doc/design_review.rst, review of the filter's rejection mechanism) and dropped. It lets
     runts of up to half the supply through for pulses in a band about 90 ps wide around its
     rejected width, and its strong I3 would defeat the latch's restore path R. The cell is sized

@@ -21,7 +21,7 @@ class FilterSizes:
 def filter_cell(name, sizes, input_pin="A", output_pin="X"):
     for label in ("input", "weak", "stack", "feedback", "output"):
         if getattr(sizes, label).stack != 1:
-            raise LayoutError(f"{name}: the {label} devices are one on each side")
+            raise LayoutError(f"{name}: the {label} stage must have one device a side")
     cell = Cell(name)
     r = cell.rules
     half = r["Cnt.a"] / 2

@@ -47,8 +47,9 @@ def stack(row, width):
     return Stage(wn, 0.13, wp, 0.13)
 
 
-# the sn wire runs M1.e above the VSS rail and the qi contact metal keeps M1.b above it:
-# 3.78 - 2 * 0.22 ... by hand, n: 1.22 + Cnt.c - M1.c1 - (0.22 + 0.22 + 0.16 + 0.18) = 0.46
+# limits from the named rules: the sn wire runs M1.e over the rail and the stack's contact metal
+# keeps M1.b from it, n 1.22 + Cnt.c - M1.c1 - (0.22 + M1.e + M1.a + M1.b) = 0.46, and the same
+# under the VDD rail for p, 3.56 - M1.e - M1.a - M1.b - 2.18 + Cnt.c - M1.c1 = 0.84
 @pytest.mark.parametrize("row, limit", [("n", 0.46), ("p", 0.84)])
 def test_stack_width_at_and_just_past_the_wire_limit(row, limit):
     assert Cell("isf_test_1", RULES).outer_height[row] == pytest.approx(limit)
@@ -60,7 +61,7 @@ def test_stack_width_at_and_just_past_the_wire_limit(row, limit):
 
 
 def test_stacked_stage_is_refused():
-    with pytest.raises(LayoutError, match="weak devices are one on each side"):
+    with pytest.raises(LayoutError, match="weak stage must have one device a side"):
         filter_cell("isf_test_1", sizes(weak=Stage(0.15, 0.5, 0.15, 0.5, stack=2)))
 
 
