@@ -281,7 +281,21 @@ class with edges 10 ps apart. H4 and H5 save 0.03 to 0.14 fJ but sit 9 to 19 ps 
 and H3 need a tenth site. The arrangement with one break gives the same figures as the one with
 two within 4 ps and 0.03 fJ (G1 against E3, H1 against F3), so it is used for its site.
 
-Both cells draw well under their energy rows, and the kit's neighbours on this bench draw
-11.80 fJ (sg13g2_dlygate4sd1_1) and 20.53 fJ (sg13g2_dlygate4sd3_1) on their schematic
-netlists. The cells take the same area as those
-neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2).
+Both cells draw well under their energy rows. The cells take the same area as the kit's
+neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2). benches/kit_extracted.py extracts the
+neighbours from the kit's GDS and CDL with ``signoff extract`` and runs the same bench, so the
+comparison below is extracted against extracted at the typical corner. It was made on
+2026-12-19 by ``python3 benches/kit_extracted.py --jobs 3``, and the isf figures are those of the
+extracted candidates G1 and H1 above.
+
+==================== ======== =========
+cell                 delay_ps energy_fj
+==================== ======== =========
+isf_dly200_1         227.3    6.66
+sg13g2_dlygate4sd1_1 171.0    12.89
+isf_dly400_1         458.4    8.29
+sg13g2_dlygate4sd3_1 407.8    21.80
+==================== ======== =========
+
+The kit cells' delays lie under the isf classes, which are set at 200 and 400 ps, and the isf
+cells draw 48% and 62% less energy per transition.

@@ -334,21 +334,27 @@ The kit's nearest cell is sg13g2_dlygate4sd3_1. benches/kit_extracted.py extract
 ``signoff extract`` from the kit's GDS and CDL in a scratch folder and runs the same benches. The
 table was made on 2026-12-19 by ``python3 benches/kit_extracted.py --jobs 3``.
 
-=============== ========================= ==================== ===================
-corner          figure                    isf_setfilt_1        sg13g2_dlygate4sd3_1
-=============== ========================= ==================== ===================
-typ_1p20V_25C   delay_ps                  687.09               407.8
-typ_1p20V_25C   energy_fj                 13.327               21.80
-typ_1p20V_25C   reject_ps                 341.8                201.8
-typ_1p20V_25C   reject_quiet_ps           322.3                191.4
-slow_1p08V_125C reject_ps                 636.7                310.5
-fast_1p32V_m40C reject_ps                 218.8                under 166.7
-=============== ========================= ==================== ===================
+=============== =============== ============= ====================
+corner          figure          isf_setfilt_1 sg13g2_dlygate4sd3_1
+=============== =============== ============= ====================
+typ_1p20V_25C   delay_ps        687.09        407.8
+typ_1p20V_25C   energy_fj       13.327        21.80
+typ_1p20V_25C   reject_ps       341.8         201.8
+typ_1p20V_25C   reject_quiet_ps 322.3         191.4
+slow_1p08V_125C delay_ps        1224.36       632.3
+slow_1p08V_125C energy_fj       10.624        17.25
+slow_1p08V_125C reject_ps       636.7         310.5
+slow_1p08V_125C reject_quiet_ps 599.6         291.0
+fast_1p32V_m40C delay_ps        446.07        284.2
+fast_1p32V_m40C energy_fj       17.044        27.54
+fast_1p32V_m40C reject_ps       218.8         under 166.7
+fast_1p32V_m40C reject_quiet_ps 205.7         under 166.7
+=============== =============== ============= ====================
 
 The kit cell rejects 201.8 ps at the typical corner but passes the narrowest positive pulse of
 the bench at the fast corner, so it is no filter for the specification. isf_setfilt_1 draws 39%
-less energy per transition and rejects at every corner, and it costs 17 sites against the kit
-cell's 9.
+less energy per transition at the typical corner and rejects at every corner. It is slower,
+because its delay is what rejects, and it costs 17 sites against the kit cell's 9.
 
 Cross-checks
 ------------
