@@ -31,9 +31,11 @@ def test_length_just_under_gat_a_fails(field):
         inverter(**{field: round(RULES["Gat.a"] - GRID, 3)})
 
 
-@pytest.mark.parametrize("row", ["n", "p"])
-def test_width_just_over_the_row_fails(row):
-    limit = Cell("isf_test_1", RULES).max_width[row]
+# n: the row template's nmos_width_max. p: pSD ends at psd_top 3.60 and keeps pSD.i 0.30 from the
+# gate, which starts at the channel edge 2.18, so 3.60 - 0.30 - 2.18 = 1.12
+@pytest.mark.parametrize("row, limit", [("n", 0.74), ("p", 1.12)])
+def test_width_just_over_the_row_fails(row, limit):
+    assert Cell("isf_test_1", RULES).max_width[row] == pytest.approx(limit)
     inverter(**{"w" + row: limit})
     with pytest.raises(LayoutError, match="over the"):
         inverter(**{"w" + row: round(limit + GRID, 3)})
