@@ -22,7 +22,6 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "filter"
 FAST = "fast_1p32V_m40C"
 TYPICAL = "typ_1p20V_25C"
-CLEAN = 0.1
 
 
 @dataclass(frozen=True)
@@ -204,13 +203,9 @@ def simulate(job):
                             + netlist(cell, sizes, kind == "schematic"))
         process, vdd, temp = delay.CORNERS[FAST]
         net, run_folder, header = delay.prepare(path, folder / FAST, process)
-        for sense in ("rise", "fall"):
-            for key, fraction in (("reject", 0.5), ("clean", CLEAN)):
-                try:
-                    width = setfilt.reject_width(cell, net, run_folder, vdd, temp, header, sense, fraction)
-                    result[f"{key}_{sense}_ps"] = f"{width * 1e12:.0f}"
-                except setfilt.NarrowError:
-                    result[f"{key}_{sense}_ps"] = f"<{setfilt.RAMP * 1e12:.0f}"
+        for (fraction, sense), width in setfilt.searches(cell, net, run_folder, vdd, temp, header).items():
+            key = "reject" if fraction == 0.5 else "clean"
+            result[f"{key}_{sense}_ps"] = f"<{setfilt.RAMP * 1e12:.0f}" if width is None else f"{width * 1e12:.0f}"
         process, vdd, temp = delay.CORNERS[TYPICAL]
         result.update(delay.run(cell, path, folder / TYPICAL, vdd, temp, process))
     except (delay.BenchError, LayoutError) as error:

@@ -121,19 +121,19 @@ def filter_figures(cell, netlist, folder, vdd, temp, process):
     that delay and energy are kept at a corner where the cell passes that pulse."""
     netlist, folder, header = delay.prepare(netlist, folder, process)
     result = delay.run(cell, netlist, folder, vdd, temp, header=header)
-    for prefix, fraction in (("reject", 0.5), ("reject_quiet", setfilt.QUIET)):
-        widths = {}
-        for sense in setfilt.SENSES:
-            try:
-                widths[sense] = setfilt.reject_width(cell, netlist, folder, vdd, temp, header, sense, fraction)
-            except setfilt.NarrowError:
-                widths[sense] = None
-        least = [width for width in widths.values() if width is not None]
-        smallest = below(setfilt.RAMP) if len(least) < len(widths) else min(least) * 1e12
-        if prefix == "reject":
-            for sense, width in widths.items():
-                result[f"reject_{sense}_ps"] = below(setfilt.RAMP) if width is None else width * 1e12
-        result[f"{prefix}_ps"] = smallest
+    widths = setfilt.searches(cell, netlist, folder, vdd, temp, header)
+
+    def shown(width):
+        return below(setfilt.RAMP) if width is None else width * 1e12
+
+    def least(fraction):
+        found = [widths[fraction, sense] for sense in setfilt.SENSES]
+        return below(setfilt.RAMP) if None in found else min(found) * 1e12
+
+    for sense in setfilt.SENSES:
+        result[f"reject_{sense}_ps"] = shown(widths[0.5, sense])
+    result["reject_ps"] = least(0.5)
+    result["reject_quiet_ps"] = least(setfilt.QUIET)
     return result
 
 

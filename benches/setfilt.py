@@ -20,6 +20,7 @@ WIDEST = 16e-9
 REST_FRACTION = 0.05
 QUIET = 0.1
 
+
 class NarrowError(BenchError):
     """The filter passes even the narrowest pulse that the bench draws."""
 
@@ -104,16 +105,29 @@ def pick(rise, fall):
     return {"reject_rise_ps": rise * 1e12, "reject_fall_ps": fall * 1e12, "reject_ps": min(rise, fall) * 1e12}
 
 
+def searches(cell, netlist, folder, vdd, temp, header):
+    """Widest rejected pulse of each sense, judged at half and at a tenth of the supply, in
+    seconds, and None where the cell passes even the narrowest pulse."""
+    widths = {}
+    for fraction in (0.5, QUIET):
+        for sense in SENSES:
+            try:
+                widths[fraction, sense] = reject_width(cell, netlist, folder, vdd, temp, header, sense, fraction)
+            except NarrowError:
+                widths[fraction, sense] = None
+    return widths
+
+
 def run(cell, netlist, folder, vdd, temp, process=None, header=None):
     netlist, folder, header = delay.prepare(netlist, folder, process, header)
     result = delay.run(cell, netlist, folder, vdd, temp, header=header)
-    rise = reject_width(cell, netlist, folder, vdd, temp, header, "rise")
-    fall = reject_width(cell, netlist, folder, vdd, temp, header, "fall")
-    result.update(pick(rise, fall))
-
-    # datasheet only: the same search judged at a tenth of the supply
-    quiet = [reject_width(cell, netlist, folder, vdd, temp, header, sense, QUIET) for sense in SENSES]
-    result["reject_quiet_ps"] = min(quiet) * 1e12
+    widths = searches(cell, netlist, folder, vdd, temp, header)
+    narrow = [f"{sense} at {fraction:g} of the supply" for (fraction, sense), width in widths.items() if width is None]
+    if narrow:
+        raise NarrowError(f"the narrowest pulse that the bench draws ({RAMP * 1e12:.1f} ps) is not rejected: "
+                          f"{', '.join(narrow)}")
+    result.update(pick(widths[0.5, "rise"], widths[0.5, "fall"]))
+    result["reject_quiet_ps"] = min(widths[QUIET, sense] for sense in SENSES) * 1e12
     return result
 
 

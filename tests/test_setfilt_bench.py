@@ -159,3 +159,34 @@ def test_ngspice_error_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "before_v = 0\nextreme_v = 0.2", code=1)
     with pytest.raises(delay.BenchError, match="exit code 1"):
         pulse(tmp_path)
+
+
+# whole bench, with the simulations stood in for
+
+def stand_in(monkeypatch, widths):
+    monkeypatch.setattr(delay, "prepare", lambda netlist, folder, process, header: (netlist, folder, "header"))
+    monkeypatch.setattr(delay, "run", lambda *args, **kwargs: {"delay_ps": 500.0, "energy_fj": 12.0})
+
+    def reject_width(cell, netlist, folder, vdd, temp, header, sense, fraction=0.5):
+        width = widths[fraction, sense]
+        if width is None:
+            raise setfilt.NarrowError("the narrowest pulse that the bench draws (166.7 ps) is not rejected")
+        return width * PS
+    monkeypatch.setattr(setfilt, "reject_width", reject_width)
+
+
+@pytest.mark.parametrize("quiet_rise, quiet_fall", [(230, 210), (210, 230)])
+def test_bench_takes_the_smaller_sense_at_both_judges(tmp_path, monkeypatch, quiet_rise, quiet_fall):
+    stand_in(monkeypatch, {(0.5, "rise"): 250, (0.5, "fall"): 240,
+                           (setfilt.QUIET, "rise"): quiet_rise, (setfilt.QUIET, "fall"): quiet_fall})
+    result = setfilt.run("cell", tmp_path / "n.spice", tmp_path, VDD, 25.0, "tt")
+    assert result["reject_ps"] == pytest.approx(240)
+    assert result["reject_quiet_ps"] == pytest.approx(210)
+    assert result["delay_ps"] == 500.0
+
+
+def test_bench_fails_when_one_search_passes_the_narrowest_pulse(tmp_path, monkeypatch):
+    stand_in(monkeypatch, {(0.5, "rise"): 250, (0.5, "fall"): 240,
+                           (setfilt.QUIET, "rise"): 230, (setfilt.QUIET, "fall"): None})
+    with pytest.raises(setfilt.NarrowError, match="fall at 0.1 of the supply"):
+        setfilt.run("cell", tmp_path / "n.spice", tmp_path, VDD, 25.0, "tt")

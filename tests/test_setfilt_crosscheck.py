@@ -55,7 +55,6 @@ def excursion(folder, netlist, corner, sense, width):
     text = (CASES / "setfilt_pulse.sp").read_text().format(
         header=header, netlist=netlist, temp=temp, vdd=vdd, rest=rest, peak=peak, edge=edge,
         top=width - edge, stop=width + 6e-9)
-    text = text.replace(".endc", "let peak_v = peak_x\nlet trough_v = trough_x\nprint peak_v trough_v\n.endc")
     measures = ngspice(folder, text, ("peak_v", "trough_v"))
     if sense == "rise":
         return measures["peak_v"] / vdd

@@ -15,6 +15,9 @@ set num_threads=1
 tran 1p {stop} 0 2p
 meas tran peak_x max v(x) from=1n to={stop}
 meas tran trough_x min v(x) from=1n to={stop}
+let peak_v = peak_x
+let trough_v = trough_x
+print peak_v trough_v
 .endc
 
 .end
