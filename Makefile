@@ -1,6 +1,7 @@
 CELLS := isf_dly200_1 isf_dly400_1 isf_setfilt_1
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/installed
 SIGNOFF := signoff
 CONFIG := signoff/isf.toml
 
@@ -16,7 +17,7 @@ all: cells extract
 
 cells: $(GDS)
 
-build/gds/%.gds build/lef/%.lef &: layout/%.py $(LAYOUT)
+build/gds/%.gds build/lef/%.lef &: layout/%.py $(LAYOUT) | $(PYTHON_READY)
 	$(PYTHON) -m layout.build $*
 
 extract: $(EXTRACTED)
@@ -24,7 +25,7 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
-pytest:
+pytest: | $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -33,6 +34,12 @@ signoff:
 test: pytest
 	$(MAKE) all
 	$(MAKE) signoff
+
+# the packages that the project imports, made on first use and again when the list changes
+$(PYTHON_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build

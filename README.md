@@ -31,8 +31,10 @@ standalone:
     make test    # runs pytest, then make all, then signoff once
 
 The machine needs the kit at $PDK_ROOT/ihp-sg13g2, ngspice, Magic, Netgen and KLayout, and the
-sign-off command `signoff`, which the project needs and does not contain. `.ci/run` installs the
-Python packages of requirements.txt into .venv and runs `make test`.
+sign-off command `signoff`, which the project needs and does not contain. The first `make` that
+runs Python installs the packages of requirements.txt into .venv, so a fresh clone needs no other
+set-up. `.ci/run` installs the one system package that the tests read with (poppler-utils) and
+runs `make test`.
 
 ## Sign-off
 
