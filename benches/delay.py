@@ -43,7 +43,10 @@ class BenchError(Exception):
 
 
 def kit_path():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2"
 
 
 def ngspice_folder():
@@ -137,7 +140,7 @@ def write_deck(folder, cell, netlist, header, vdd, temp):
 
 
 def write_spiceinit(folder):
-    lines = []
+    lines = ["* written by benches/delay.py"]
     for name in OSDI:
         path = ngspice_folder() / "osdi" / name
         if not path.is_file():
@@ -151,7 +154,7 @@ def write_header(folder, process):
     if not library.is_file():
         raise BenchError(f"model library {library} not found")
     header = folder / "models.spice"
-    header.write_text(f'.lib "{library}" mos_{process}\n')
+    header.write_text(f'* written by benches/delay.py\n.lib "{library}" mos_{process}\n')
     return header
 
 

@@ -153,7 +153,8 @@ def describe(sizes):
     return pair(sizes.weak), pair(sizes.stack), pair(sizes.feedback)
 
 
-CONFIG = """kind = "cells"
+CONFIG = """# written by {script}
+kind = "cells"
 kit = "ihp-sg13g2"
 
 [library]
@@ -175,7 +176,7 @@ def extract(folder, cell, sizes):
     filter_cell(cell, sizes).write(folder / "build" / "gds" / f"{cell}.gds")
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by benches/filter_study.py\n"
                                                      + netlist(cell, sizes))
-    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=PORTS))
+    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=PORTS, script="benches/filter_study.py"))
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)
     path = folder / "build" / "extracted" / f"{cell}.spice"

@@ -82,7 +82,8 @@ def project(cell, folder):
     copy_layout(cell, gds, folder / "build" / "gds" / f"{cell}.gds")
     (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: copied from {cdl} by benches/kit_extracted.py\n"
                                                      + text)
-    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=" ".join(ports)))
+    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=" ".join(ports),
+                                                                                  script="benches/kit_extracted.py"))
 
 
 def extract(cell):

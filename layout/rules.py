@@ -52,6 +52,9 @@ class Rules:
         name = entry.get("name")
         if not isinstance(name, str) or not name:
             raise RuleError(f"a {kind} entry in {self.path} has no name")
+        table = {"rule": self.values, "template": self.template, "layer": self.layers}[kind]
+        if name in table:
+            raise RuleError(f"{kind} {name} is given twice in {self.path}")
         return name
 
     def _number(self, entry, name):

@@ -151,6 +151,18 @@ def test_ngspice_error_fails(tmp_path):
         simulate(tmp_path, "unknown_device", "unknown_device.spice")
 
 
+def test_written_files_name_their_script(tmp_path):
+    simulate(tmp_path, "switched_cap", "switched_cap.spice")
+    for name in ("delay.sp", "models.spice", ".spiceinit"):
+        assert "benches/delay.py" in (tmp_path / "switched_cap" / name).read_text().splitlines()[0]
+
+
+def test_unset_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(delay.BenchError, match="PDK_ROOT is not set"):
+        simulate(tmp_path, "switched_cap", "switched_cap.spice")
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(delay.BenchError, match="not found"):
         simulate(tmp_path, "switched_cap", "no_such_file.spice")

@@ -10,7 +10,6 @@ from layout.lef import LefError, lef_text
 from layout.rules import Rules
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell")
 RULES = Rules()
 SITE = round(RULES.row("site_width") * 1000)
 HEIGHT = round(RULES.row("row_height") * 1000)
@@ -157,6 +156,58 @@ def test_antenna_areas_match_drawn_devices():
     assert lef["pins"]["Y"]["ANTENNAGATEAREA"] is None
 
 
+def two_inputs(length, rows):
+    """The test inverter widened by a site, with a second gate B of the given length over the
+    nmos row alone or over both rows."""
+    drawn = inverter()
+    width = WIDTH + SITE
+    right = 1600 + length + 120
+    top = 1900 if rows == "n" else PMOS[3] + 200
+    drawn["prBoundary"] = [(0, 0, width, HEIGHT)]
+    drawn["Activ"] = [(NMOS[0], NMOS[1], right, NMOS[3]), (PMOS[0], PMOS[1], right, PMOS[3])]
+    drawn["GatPoly"] += [(1600, 320, 1600 + length, top), (1580, 1600, 1600 + length + 20, 1900)]
+    drawn["Metal1"][0] = (0, -RAIL // 2, width, RAIL // 2)
+    drawn["Metal1"][1] = (0, HEIGHT - RAIL // 2, width, HEIGHT + RAIL // 2)
+    drawn["Metal1.pin"][0], drawn["Metal1.pin"][1] = drawn["Metal1"][0], drawn["Metal1"][1]
+    middle = 1600 + length // 2
+    drawn["Cont"].append((middle - 80, 1670, middle + 80, 1830))
+    pad = (middle - 130, 1670, middle + 130, 1830)
+    drawn["Metal1"].append(pad)
+    drawn["Metal1.pin"].append(pad)
+    drawn["Metal1.text"].append(("B", middle, 1750))
+    return drawn
+
+
+# B's gate over the nmos row alone is smaller than A's, and a long B over both rows is larger
+@pytest.mark.parametrize("length, rows", [(130, "n"), (260, "np")])
+def test_antenna_gate_area_counts_only_the_pin_own_gates(length, rows):
+    drawn = two_inputs(length, rows)
+    lef = parse(write(drawn, {"A": "input", "B": "input", "Y": "output"}))
+    nmos, pmos = NMOS[3] - NMOS[1], PMOS[3] - PMOS[1]
+    b_area = length * (nmos if rows == "n" else nmos + pmos)
+    assert b_area != GATE_AREA
+    assert lef["pins"]["A"]["ANTENNAGATEAREA"] == pytest.approx(GATE_AREA * 1e-6, abs=5e-5)
+    assert lef["pins"]["B"]["ANTENNAGATEAREA"] == pytest.approx(b_area * 1e-6, abs=5e-5)
+    # without B's gate over it the pmos diffusion runs on to the end
+    pmos_end = 1600 if rows == "np" else 1600 + length + 120
+    drain = (1600 - 730) * nmos + (pmos_end - 730) * pmos
+    assert lef["pins"]["Y"]["ANTENNADIFFAREA"] == pytest.approx(drain * 1e-6, abs=5e-5)
+
+
+def test_built_delay_cell_antenna_areas():
+    # A reaches the two 0.15/0.13 gates of the input inverter. X's drain diffusion runs from the
+    # output gate past a contact to the diffusion's end (Cnt.f + Cnt.a + Cnt.c), over n 0.56 and
+    # p 0.84; 0.476 um2 is also the sum of ad of the output devices that extraction reports.
+    from layout import isf_dly200_1
+    cell = isf_dly200_1.build()
+    cell.merged()
+    lef = parse(lef_text(cell.layout, cell.top, isf_dly200_1.PINS, RULES))
+    assert lef["pins"]["A"]["ANTENNAGATEAREA"] == pytest.approx(2 * 0.15 * 0.13, abs=5e-5)
+    drain = (0.56 + 0.84) * (RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"])
+    assert drain == pytest.approx(0.476)
+    assert lef["pins"]["X"]["ANTENNADIFFAREA"] == pytest.approx(drain, abs=5e-5)
+
+
 def test_pin_shape_without_metal_fails():
     drawn = inverter()
     drawn["Metal1.pin"].append((1100, 2600, 1300, 2800))
@@ -245,11 +296,12 @@ def test_command_line(tmp_path):
     assert "label Y is not a pin" in broken.stderr
 
 
-def test_kit_inverter():
+def test_kit_inverter(kit):
     # the kit's A and Y areas are the plain gate and drain areas, so they are compared exactly
+    library = kit / "libs.ref" / "sg13g2_stdcell"
     layout = db.Layout()
-    layout.read(str(KIT / "gds" / "sg13g2_stdcell.gds"))
-    text = (KIT / "lef" / "sg13g2_stdcell.lef").read_text()
+    layout.read(str(library / "gds" / "sg13g2_stdcell.gds"))
+    text = (library / "lef" / "sg13g2_stdcell.lef").read_text()
     kit = parse(re.search(r"^MACRO sg13g2_inv_1\n.*?^END sg13g2_inv_1$", text, re.S | re.M).group(0))
     lef = parse(lef_text(layout, layout.cell("sg13g2_inv_1"), DIRECTIONS, RULES))
 

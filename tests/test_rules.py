@@ -7,7 +7,7 @@ import pytest
 
 from layout.rules import TABLE, RuleError, Rules
 
-KIT_DOCUMENT = Path("/opt/pdk/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf")
+DOCUMENT = Path("libs.doc") / "doc" / "SG13G2_os_layout_rules.pdf"
 
 
 def write(tmp_path, text):
@@ -68,6 +68,19 @@ def test_garbled_layer_fails(tmp_path):
         Rules(path)
 
 
+@pytest.mark.parametrize("entry", [
+    '[[rule]]\nname = "M1.a"\nvalue = 0.2\nsection = "5.16 Metal1"\nabout = "width"\n',
+    '[[layer]]\nname = "Metal1"\ngds = [9, 0]\n',
+    '[[template]]\nname = "site"\ntext = "OtherSite"\nsource = "x"\n',
+])
+def test_name_given_twice_fails(tmp_path, entry):
+    kind, name = entry.split("]]")[0].strip("[]"), entry.split('"')[1]
+    with pytest.raises(RuleError, match=f"{kind} {name} is given twice"):
+        Rules(write(tmp_path, TABLE.read_text() + "\n" + entry))
+    with pytest.raises(RuleError, match=f"{kind} {name} is given twice"):
+        Rules(write(tmp_path, entry + "\n" + TABLE.read_text()))
+
+
 def test_off_grid_value_fails():
     rules = Rules()
     assert rules.dbu(0.165) == 165
@@ -75,13 +88,14 @@ def test_off_grid_value_fails():
         rules.dbu(0.163)
 
 
-def kit_rules():
+def kit_rules(kit):
     """Rule name, value and section heading, as the kit's layout rules document prints them."""
     if shutil.which("pdftotext") is None:
         pytest.fail("pdftotext (poppler-utils) is needed to read the kit's layout rules document")
-    if not KIT_DOCUMENT.is_file():
-        pytest.fail(f"the kit's layout rules document is missing: {KIT_DOCUMENT}")
-    text = subprocess.run(["pdftotext", "-layout", str(KIT_DOCUMENT), "-"], check=True,
+    path = kit / DOCUMENT
+    if not path.is_file():
+        pytest.fail(f"the kit's layout rules document is missing: {path}")
+    text = subprocess.run(["pdftotext", "-layout", str(path), "-"], check=True,
                           capture_output=True, text=True).stdout
     grid = re.search(r"drawing grid of \d+ nm \((\d+\.\d+) µm\)", text)
     found = {"grid": (float(grid.group(1)), "3.1 Grid Rules")} if grid else {}
@@ -109,8 +123,8 @@ def disagreements(rules, document):
 
 
 @pytest.fixture(scope="module")
-def document():
-    return kit_rules()
+def document(kit):
+    return kit_rules(kit)
 
 
 def test_table_agrees_with_kit_document(document):
