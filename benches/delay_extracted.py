@@ -48,6 +48,12 @@ CANDIDATES = [
     ("H3", 0.55, 0.45, PAIRS),
     ("H4", 0.50, 0.40, PAIRS),
     ("H5", 0.60, 0.35, PAIRS),
+    ("H6", 0.55, 0.33, PAIRS),
+    ("H7", 0.50, 0.38, PAIRS),
+    ("H8", 0.48, 0.40, PAIRS),
+    ("H9", 0.60, 0.28, PAIRS),
+    ("H10", 0.52, 0.36, PAIRS),
+    ("H11", 0.50, 0.35, PAIRS),
 ]
 
 # restoring stage as the filter's Schmitt trigger, drawn by layout/filter.py with the delay cells'
@@ -73,8 +79,9 @@ def candidate(name, weak, restoring, shared):
     layout = chain(cell, stages, shared=shared)
     layout.write(folder / "build" / "gds" / f"{cell}.gds")
     text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
-    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: extracted study candidate\n" + text)
-    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=filter_study.PORTS))
+    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by benches/delay_extracted.py\n" + text)
+    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=filter_study.PORTS,
+                                                                              script="benches/delay_extracted.py"))
 
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Delay cell candidates at the typical corner on schematic netlists."""
+"""Delay cell candidates at the typical corner on schematic netlists, with the width that the
+layout generator draws for each."""
 
 import argparse
+import importlib
 import os
 import sys
 from multiprocessing import Pool
@@ -11,14 +13,20 @@ import delay
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "delay"
-KIT = delay.kit_path() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CORNER = "typ_1p20V_25C"
 
-# device limits of the layout generator, in um
-NMOS_WIDTH = (0.15, 0.74)
-PMOS_WIDTH = (0.15, 1.30)
-LENGTH_MIN = 0.13
-COLUMN_PITCH = 0.4
+sys.path.insert(0, str(ROOT))
+from layout.cell import Cell, LayoutError  # noqa: E402
+from layout.delay import Stage, chain  # noqa: E402
+from layout.filter import FilterSizes, filter_cell  # noqa: E402
+from layout.rules import RuleError, Rules  # noqa: E402
+
+# device limits as the generator draws them
+RULES = Rules()
+ROW = Cell("isf_study_row", RULES)
+WIDTHS = {kind: (RULES["Act.a"], ROW.max_width[kind]) for kind in "np"}
+LENGTH_MIN = RULES["Gat.a"]
+SITE = RULES.row("site_width")
 
 CLASSES = {
     "dly200": ((200.0, 260.0), 8.0),
@@ -133,10 +141,12 @@ CANDIDATES = [
     ("H6", IN_MIN, ("stacked", 1, 0.15, 0.60, 0.15, 0.60), ("inverter", 0.15, 0.50, 0.15, 0.50), ("inverter", 0.42, 0.13, 0.64, 0.13)),
 ]
 
-REFERENCES = [
-    ("sg13g2_dlygate4sd1_1", KIT),
-    ("sg13g2_dlygate4sd3_1", KIT),
-]
+REFERENCES = ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1"]
+CHOSEN = ["isf_dly200_1", "isf_dly400_1"]
+
+NODES = ["A", "int1", "int2", "int3", "X"]
+FIELDS = {"inverter": 5, "stacked": 6, "schmitt": 7}
+SHARED = [0, 2]
 
 
 class StudyError(Exception):
@@ -144,14 +154,38 @@ class StudyError(Exception):
 
 
 def check_device(kind, width, length):
-    low, high = NMOS_WIDTH if kind == "n" else PMOS_WIDTH
+    if kind not in WIDTHS:
+        raise StudyError(f"device kind {kind!r} is neither n nor p")
     for value in (width, length):
-        if abs(value * 200 - round(value * 200)) > 1e-6:
-            raise StudyError(f"{value} um is off the 5 nm grid")
-    if not low <= width <= high:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise StudyError(f"size {value!r} is not a number")
+        try:
+            RULES.dbu(value)
+        except RuleError as error:
+            raise StudyError(str(error)) from None
+
+    # compared in nm so that a size equal to a limit is not lost to float error
+    low, high = WIDTHS[kind]
+    if not round(low * 1000) <= round(width * 1000) <= round(high * 1000):
         raise StudyError(f"{kind}mos width {width} um outside {low} to {high} um")
-    if length < LENGTH_MIN:
-        raise StudyError(f"length {length} um below {LENGTH_MIN} um")
+    if round(length * 1000) < round(LENGTH_MIN * 1000):
+        raise StudyError(f"length {length} um below Gat.a {LENGTH_MIN} um")
+
+
+def check_stages(stages):
+    if len(stages) != len(NODES) - 1:
+        raise StudyError(f"{len(stages)} stages given, {len(NODES) - 1} expected")
+    for stage in stages:
+        if not isinstance(stage, (tuple, list)) or not stage:
+            raise StudyError(f"stage {stage!r} is not a tuple of kind and sizes")
+        kind = stage[0]
+        if kind not in FIELDS:
+            raise StudyError(f"unknown stage kind {kind!r}")
+        if len(stage) != FIELDS[kind]:
+            raise StudyError(f"{kind} stage {tuple(stage)} has {len(stage) - 1} values after its kind, "
+                             f"{FIELDS[kind] - 1} expected")
+        if kind == "stacked" and (type(stage[1]) is not int or stage[1] < 1):
+            raise StudyError(f"stack count {stage[1]!r} is not a whole number of devices")
 
 
 def device(name, drain, gate, source, kind, width, length):
@@ -161,7 +195,7 @@ def device(name, drain, gate, source, kind, width, length):
 
 
 def stage_lines(index, stage, node_in, node_out):
-    """Devices of one stage and the gate lengths of its columns."""
+    """Devices of one stage and the gate length of each of its columns."""
     kind = stage[0]
     if kind == "inverter":
         _, wn, ln, wp, lp = stage
@@ -184,33 +218,89 @@ def stage_lines(index, stage, node_in, node_out):
                                     nodes[position + 1], side, width, length))
         return lines, [max(ln, lp)] * count
 
-    if kind == "schmitt":
-        _, wn, ln, wp, lp, wnf, wpf = stage
-        middle_n, middle_p = f"n{index}a", f"p{index}a"
-        lines = [
-            device(f"XN{index}A", node_out, node_in, middle_n, "n", wn, ln),
-            device(f"XN{index}B", middle_n, node_in, "VSS", "n", wn, ln),
-            device(f"XN{index}F", middle_n, node_out, "VDD", "n", wnf, LENGTH_MIN),
-            device(f"XP{index}A", node_out, node_in, middle_p, "p", wp, lp),
-            device(f"XP{index}B", middle_p, node_in, "VDD", "p", wp, lp),
-            device(f"XP{index}F", middle_p, node_out, "VSS", "p", wpf, LENGTH_MIN),
-        ]
-        return lines, [max(ln, lp), max(ln, lp), LENGTH_MIN]
-
-    raise StudyError(f"unknown stage kind {kind}")
+    _, wn, ln, wp, lp, wnf, wpf = stage
+    middle_n, middle_p = f"n{index}a", f"p{index}a"
+    lines = [
+        device(f"XN{index}A", node_out, node_in, middle_n, "n", wn, ln),
+        device(f"XN{index}B", middle_n, node_in, "VSS", "n", wn, ln),
+        device(f"XN{index}F", middle_n, node_out, "VDD", "n", wnf, LENGTH_MIN),
+        device(f"XP{index}A", node_out, node_in, middle_p, "p", wp, lp),
+        device(f"XP{index}B", middle_p, node_in, "VDD", "p", wp, lp),
+        device(f"XP{index}F", middle_p, node_out, "VSS", "p", wpf, LENGTH_MIN),
+    ]
+    return lines, [max(ln, lp), max(ln, lp), LENGTH_MIN]
 
 
 def netlist(name, stages):
-    nodes = ["A", "int1", "int2", "int3", "X"]
+    """Subcircuit text, the number of gate columns and the gate length of each column."""
+    check_stages(stages)
     lines = [f".subckt {name} X A VDD VSS"]
     lengths = []
     for index, stage in enumerate(stages, start=1):
-        stage_devices, stage_lengths = stage_lines(index, stage, nodes[index - 1], nodes[index])
+        stage_devices, stage_lengths = stage_lines(index, stage, NODES[index - 1], NODES[index])
         lines += stage_devices
         lengths += stage_lengths
     lines.append(".ends")
-    width = sum(length + COLUMN_PITCH for length in lengths)
-    return "\n".join(lines) + "\n", len(lengths), width
+    return "\n".join(lines) + "\n", len(lengths), lengths
+
+
+def write_netlist(folder, name, stages):
+    cell = f"cand_{name}"
+    text, columns, _ = netlist(cell, stages)
+    path = folder / f"{cell}.spice"
+    path.write_text(f"* {cell}: written by benches/delay_study.py\n" + text)
+    return cell, path, columns
+
+
+def layout_stage(stage):
+    if stage[0] == "inverter":
+        _, wn, ln, wp, lp = stage
+        return Stage(wn, ln, wp, lp)
+    _, count, wn, ln, wp, lp = stage
+    return Stage(wn, ln, wp, lp, stack=count)
+
+
+def reason(cell, error):
+    text = str(error).splitlines()[0]
+    return text.removeprefix(cell).lstrip(": ")
+
+
+def drawn_width(name, stages):
+    """Width in um of the cell that the generator draws for the candidate, the arrangement that
+    it was drawn in and, where it was not drawn as planned, the reason. The width is None when no
+    arrangement could be drawn."""
+    check_stages(stages)
+    cell = f"cand_{name}"
+    kinds = [stage[0] for stage in stages]
+
+    # a Schmitt restoring stage is drawn as the transient filter
+    if "schmitt" in kinds:
+        if kinds.index("schmitt") != 2 or kinds.count("schmitt") > 1:
+            return None, "", "a Schmitt trigger is drawn only as the restoring stage"
+        _, wn, ln, wp, lp, feedback_n, feedback_p = stages[2]
+        sizes = FilterSizes(layout_stage(stages[0]), layout_stage(stages[1]), Stage(wn, ln, wp, lp),
+                            Stage(feedback_n, LENGTH_MIN, feedback_p, LENGTH_MIN), layout_stage(stages[3]))
+        try:
+            return filter_cell(cell, sizes).width, "filter", ""
+        except LayoutError as error:
+            return None, "filter", reason(cell, error)
+
+    chained = [layout_stage(stage) for stage in stages]
+    try:
+        return chain(cell, chained, shared=SHARED).width, ",".join(map(str, SHARED)), ""
+    except LayoutError as error:
+        refused = f"shared {','.join(map(str, SHARED))}: {reason(cell, error)}"
+    try:
+        return chain(cell, chained).width, "none", refused
+    except LayoutError as error:
+        return None, "", f"{refused}; none: {reason(cell, error)}"
+
+
+def sites(width):
+    count = round(width / SITE)
+    if abs(count * SITE - width) > 1e-6:
+        raise StudyError(f"width {width} um is not a whole number of {SITE} um sites")
+    return count
 
 
 def describe(stage):
@@ -248,26 +338,40 @@ def main(argv=None):
     args = parser.parse_args(argv)
     jobs = max(1, min(args.jobs, os.cpu_count()))
 
-    rows, work = {}, []
+    # netlists and drawn widths
+    rows, work, undrawn = {}, [], 0
     FOLDER.mkdir(parents=True, exist_ok=True)
     for name, *stages in CANDIDATES:
         if name in rows:
             print(f"delay study: candidate {name} is listed twice", file=sys.stderr)
             return 1
         try:
-            text, columns, width = netlist(f"cand_{name}", stages)
+            cell, path, columns = write_netlist(FOLDER, name, stages)
+            width, arrangement, note = drawn_width(name, stages)
+            drawn = ["", ""] if width is None else [f"{width:.2f}", str(sites(width))]
         except StudyError as error:
             print(f"delay study: candidate {name}: {error}", file=sys.stderr)
             return 1
-        path = FOLDER / f"cand_{name}.spice"
-        path.write_text(text)
-        rows[name] = [describe(stage) for stage in stages] + [str(columns), f"{width:.2f}"]
-        work.append((name, f"cand_{name}", path))
-    for cell, path in REFERENCES:
-        rows[cell] = ["kit", "", "", "", "", ""]
-        work.append((cell, cell, path))
-    for cell in ("isf_dly200_1", "isf_dly400_1"):
-        rows[cell] = ["cells/", "", "", "", "", ""]
+        undrawn += width is None
+        rows[name] = [*(describe(stage) for stage in stages), str(columns), arrangement, *drawn, note]
+        work.append((name, cell, path))
+
+    try:
+        kit = delay.kit_path() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    except delay.BenchError as error:
+        print(f"delay study: {error}", file=sys.stderr)
+        return 1
+    for cell in REFERENCES:
+        rows[cell] = ["kit", "", "", "", "", "", "", "", "kit layout, not drawn"]
+        work.append((cell, cell, kit))
+    for cell in CHOSEN:
+        try:
+            width = importlib.import_module(f"layout.{cell}").build().width
+            drawn = [f"{width:.2f}", str(sites(width))]
+        except (LayoutError, StudyError) as error:
+            print(f"delay study: {cell}: {error}", file=sys.stderr)
+            return 1
+        rows[cell] = ["cells/", "", "", "", "", "", *drawn, f"layout/{cell}.py"]
         work.append((cell, cell, ROOT / "cells" / f"{cell}.spice"))
 
     # each worker keeps its own run folder and a fixed share of the list
@@ -276,24 +380,26 @@ def main(argv=None):
         outcomes = [outcome for share in pool.starmap(run_share, shares) for outcome in share]
     results = {name: (result, error) for name, result, error in outcomes}
 
-    header = ["name", "input", "weak", "restoring", "output", "columns", "width_um",
-              "rise_ps", "fall_ps", "delay_ps", "energy_fj", "class"]
+    header = ["name", "input", "weak", "restoring", "output", "columns", "layout", "width_um", "sites",
+              "rise_ps", "fall_ps", "delay_ps", "energy_fj", "class", "note"]
     table = []
     failed = 0
     for name, row in rows.items():
+        *fields, note = row
         result, error = results[name]
         if result is None:
             failed += 1
-            table.append([name, *row, "", "", "failed", error, ""])
+            table.append([name, *fields, "", "", "failed", "", "", "; ".join(filter(None, [note, error]))])
         else:
             figures = [result[key] for key in ("delay_rise_ps", "delay_fall_ps", "delay_ps")]
-            table.append([name, *row, *(f"{value:.1f}" for value in figures),
-                          f"{result['energy_fj']:.2f}", verdict(result)])
+            table.append([name, *fields, *(f"{value:.1f}" for value in figures),
+                          f"{result['energy_fj']:.2f}", verdict(result), note])
 
     widths = [max(len(str(line[column])) for line in [header] + table) for column in range(len(header))]
     for line in [header] + table:
         print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
-    print(f"{len(work)} ngspice runs, {failed} failed")
+    print(f"{len(work)} ngspice runs, {failed} failed; {undrawn} of {len(CANDIDATES)} candidates not drawn "
+          f"by the generator")
     return 1 if failed else 0
 
 

@@ -67,6 +67,7 @@ class Cell:
         self.columns = {}
         self.placed = []
         self.width = None
+        self.signal_labels = []
         self._row_geometry()
 
     # geometry of the row
@@ -158,7 +159,7 @@ class Cell:
         first diffusion is at `start` or at the least space. The right edge is at least `end` past
         the centre of the last column."""
         r = self.rules
-        contact_height = r["Cnt.a"] + 2 * r["Cnt.c"]
+        contact_height = round(r["Cnt.a"] + 2 * r["Cnt.c"], 3)
         previous = self.placed[-1] if self.placed else None
         if previous is not None:
             if not slots or not isinstance(slots[0], Break):
@@ -448,8 +449,9 @@ class Cell:
             else:
                 self._draw("Metal1", x - half, top, x + half, y1)
 
-    def gate_contact(self, gates, x, track):
-        """A poly contact on the track at x, with a poly bar to each gate."""
+    def gate_contact(self, gates, x, track, endcap="x"):
+        """A poly contact on the track at x, with a poly bar to each gate. The Metal1 endcaps of
+        the contact are on its left and right, or with `endcap` "y" above and below it."""
         r = self.rules
         y = self.tracks[track]
         x = self.snap(x)
@@ -468,7 +470,12 @@ class Cell:
                 raise LayoutError(f"{self.name}: the poly bar of {net} on track {track} reaches gate {slot.name} ({slot.net})")
         self._draw("GatPoly", left, y - pad, right, y + pad)
         self._draw("Cont", x - half, y - half, x + half, y + half)
-        self._draw("Metal1", x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
+        if endcap == "x":
+            self._draw("Metal1", x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
+        elif endcap == "y":
+            self._draw("Metal1", x - half, y - half - r["M1.c1"], x + half, y + half + r["M1.c1"])
+        else:
+            raise LayoutError(f"{self.name}: endcap {endcap!r} is neither x nor y")
         return x, y
 
     def clear_of(self, gate):
@@ -490,7 +497,7 @@ class Cell:
         """Pin shape over Metal1, with its label at the centre."""
         self._draw("Metal1", x0, y0, x1, y1)
         self._draw("Metal1.pin", x0, y0, x1, y1)
-        self._label(net, (x0 + x1) / 2, (y0 + y1) / 2)
+        return self._label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     def signal_pin(self, net, x0, y0, x1, y1):
         """A pin kept pin_margin inside both sides of the cell."""
@@ -501,12 +508,14 @@ class Cell:
                               f"{self.pin_margin} um of a side")
         if round(x1 - x0, 3) <= 0 or round(y1 - y0, 3) <= 0:
             raise LayoutError(f"{self.name}: pin {net} is empty")
-        self.pin(net, x0, y0, x1, y1)
+        self.signal_labels.append((net, *self.pin(net, x0, y0, x1, y1)))
 
     def _label(self, net, x, y):
         index = self.layout.layer(*self.rules.layer("Metal1.text"))
         d = self.rules.dbu
-        self.top.shapes(index).insert(db.Text(net, d(self.snap(x)), d(self.snap(y))))
+        x, y = self.snap(x), self.snap(y)
+        self.top.shapes(index).insert(db.Text(net, d(x), d(y)))
+        return x, y
 
     # frame
 
@@ -534,7 +543,8 @@ class Cell:
         self._draw("NWell", -well, r.row("nwell_bottom"), width + well, r.row("nwell_top"))
 
     def merged(self):
-        """Merges each layer's shapes into polygons, as a finished cell is written."""
+        """Merges each layer's shapes into polygons, as a finished cell is written, and checks
+        the least areas and the metal of the signal pins."""
         texts = {self.layout.layer(*self.rules.layer(name)) for name in self.rules.layers if name.endswith(".text")}
         for index in self.layout.layer_indexes():
             if index in texts:
@@ -544,6 +554,41 @@ class Cell:
             region.merge()
             shapes.clear()
             shapes.insert(region)
+        self._check_areas()
+        self._check_signal_metal()
+
+    def _region(self, layer):
+        return db.Region(self.top.shapes(self.layout.layer(*self.rules.layer(layer)))).merged()
+
+    def _place_of(self, box):
+        return f"({round(box.left * self.layout.dbu, 3)}, {round(box.bottom * self.layout.dbu, 3)})"
+
+    def _check_areas(self):
+        r = self.rules
+        square = self.layout.dbu ** 2
+        for layer, rule in (("Metal1", "M1.d"), ("GatPoly", "Gat.e")):
+            least = round(r[rule] / square)
+            for polygon in self._region(layer).each():
+                if polygon.area() < least:
+                    raise LayoutError(f"{self.name}: {layer} at {self._place_of(polygon.bbox())} has an area of "
+                                      f"{round(polygon.area() * square, 6)} um2, under {rule} {r[rule]} um2")
+
+    def _check_signal_metal(self):
+        """The LEF turns the Metal1 off a pin shape into an obstruction, so all the metal joined
+        to a signal pin keeps pin_margin from both sides, as the pin does."""
+        if not self.signal_labels:
+            return
+        d = self.rules.dbu
+        low, high = d(self.pin_margin), d(round(self.width - self.pin_margin, 3))
+        metal = list(self._region("Metal1").each())
+        for net, x, y in self.signal_labels:
+            point = db.Point(d(x), d(y))
+            for polygon in metal:
+                box = polygon.bbox()
+                if polygon.inside(point) and (box.left < low or box.right > high):
+                    raise LayoutError(f"{self.name}: the Metal1 of pin {net} spans x = "
+                                      f"{round(box.left * self.layout.dbu, 3)} to {round(box.right * self.layout.dbu, 3)} um, "
+                                      f"within {self.pin_margin} um of a side")
 
     def write(self, path):
         self.merged()

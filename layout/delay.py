@@ -15,14 +15,14 @@ class Stage:
     stack: int = 1
 
 
-def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
+def chain(name, stages, shared=(), input_pin="A", output_pin="X", rules=None):
     """Stage k alone is drawn source, gate, drain; a stage k in `shared` is drawn drain, gate and
     shares its source with stage k + 1 (drain, gate, source, gate, drain). The input of a shared
     stage reaches back on a poly bar under its own drain, to the drain before it or, for the
     first stage, to the input pin at the left edge."""
     if any(k < 0 or k + 1 >= len(stages) for k in shared) or any(k + 1 in shared for k in shared):
         raise LayoutError(f"{name}: stages {sorted(shared)} can't share sources")
-    cell = Cell(name)
+    cell = Cell(name, rules)
     nets = [input_pin] + [f"int{k}" for k in range(1, len(stages))] + [output_pin]
 
     def gates(k):
@@ -37,53 +37,55 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
         return slots, names
 
     # columns: groups of one stage, or of two around a shared source
-    slots, names, groups = [], {}, []
+    names, groups = {}, []
     k = 0
     while k < len(stages):
-        if slots:
-            slots.append(Break())
         if k in shared:
             first, names[k] = gates(k)
             second, names[k + 1] = gates(k + 1)
-            slots += [Diff(f"drain{k}", n=nets[k + 1], p=nets[k + 1]), *first,
-                      Diff(f"source{k}", n="VSS", p="VDD"), *second,
-                      Diff(f"drain{k + 1}", n=nets[k + 2], p=nets[k + 2])]
-            groups.append((k, k + 1))
+            groups.append(((k, k + 1), [Diff(f"drain{k}", n=nets[k + 1], p=nets[k + 1]), *first,
+                                        Diff(f"source{k}", n="VSS", p="VDD"), *second,
+                                        Diff(f"drain{k + 1}", n=nets[k + 2], p=nets[k + 2])]))
             k += 2
         else:
             only, names[k] = gates(k)
-            slots += [Diff(f"source{k}", n="VSS", p="VDD"), *only, Diff(f"drain{k}", n=nets[k + 1], p=nets[k + 1])]
-            groups.append((k,))
+            groups.append(((k,), [Diff(f"source{k}", n="VSS", p="VDD"), *only,
+                                  Diff(f"drain{k}", n=nets[k + 1], p=nets[k + 1])]))
             k += 1
     r = cell.rules
     half = r["Cnt.a"] / 2
-    edge = r["M1.b"] / 2
+    endcap = half + r["M1.c1"]
 
-    # a shared first stage leaves room at the left edge for the input contact and pin
-    start = None
-    if 0 in shared:
-        contact = cell.snap(r["Gat.b"] / 2 + r["Cnt.d"] + half)
-        pin_right = contact + half + r["M1.c1"]
-        start = pin_right + r["M1.b"] - r["Cnt.c"]
-    cell.place(slots, start)
+    # The input contact of a shared first stage has its endcaps above and below, so that it keeps
+    # pin_margin from the left edge in the least width. A shared stage further on reaches back to
+    # the drain before it, and its diffusion starts a Metal1 space past that contact.
+    reach = {}
+    for index, (group, slots) in enumerate(groups):
+        k = group[0]
+        start = None
+        if len(group) == 2 and k == 0:
+            reach[k] = cell.snap(max(cell.pin_margin + half, r["Gat.b"] / 2 + r["Cnt.d"] + half))
+            start = reach[k] + half + r["M1.b"] - r["Cnt.c"]
+        elif len(group) == 2:
+            reach[k] = max(cell.x(f"drain{k - 1}"), cell.clear_of(names[k - 1][-1]))
+            start = reach[k] + endcap + r["M1.b"] - r["Cnt.c"]
+        end = half + cell.pin_margin if index == len(groups) - 1 else 0.0
+        cell.place([Break()] + slots if index else slots, start, end)
 
     for k in range(len(stages)):
         cell.strap(f"drain{k}")
-    for group in groups:
+    for group, _ in groups:
+        k = group[0]
         if len(group) == 1:
-            k = group[0]
-            cell.gate_contact(names[k], cell.x(f"source{k}"), "low")
+            x = cell.x(f"source{k}")
             if k:
-                cell.wire("low", cell.x(f"drain{k - 1}"), cell.x(f"source{k}"))
+                cell.wire("low", cell.x(f"drain{k - 1}"), x)
+            else:
+                x = max(x, cell.snap(cell.pin_margin + endcap))
+            cell.gate_contact(names[k], x, "low")
             continue
 
-        # the first gate reaches back under its own drain to the previous drain or the pin
-        k = group[0]
-        if k:
-            x = max(cell.x(f"drain{k - 1}"), cell.clear_of(names[k - 1][-1]))
-        else:
-            x = contact
-        cell.gate_contact(names[k], x, "high")
+        cell.gate_contact(names[k], reach[k], "high", endcap="y" if k == 0 else "x")
 
         # the second gate's contact clears the first gate by a poly space
         x = cell.clear_of(names[k][-1])
@@ -91,13 +93,17 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X"):
         cell.wire("low", cell.x(f"drain{k}"), x)
 
     # input pin over both tracks, clear of the first drain
-    right = cell.x("drain0") - half - r["M1.b"]
-    cell.pin(input_pin, edge, cell.tracks["low"] - half, right, cell.tracks["high"] + half)
+    top = cell.tracks["high"] + half
+    if 0 in shared:
+        right = reach[0] + half
+        top += r["M1.c1"]
+    else:
+        right = cell.x("drain0") - half - r["M1.b"]
+    cell.signal_pin(input_pin, cell.pin_margin, cell.tracks["low"] - half, right, top)
 
-    # output pin over the last drain; as wide metal it keeps M1.e to a neighbour's edge metal
+    # output pin over the last drain
     last = cell.columns[f"drain{len(stages) - 1}"]
-    right = cell.width - (r["M1.e"] - edge)
-    cell.pin(output_pin, last.x - half, last.metal["n"][0], max(right, last.x + half), last.metal["p"][1])
+    cell.signal_pin(output_pin, last.x - half, last.metal["n"][0], cell.width - cell.pin_margin, last.metal["p"][1])
 
     cell.frame()
     return cell

@@ -79,8 +79,8 @@ def filter_cell(name, sizes, input_pin="A", output_pin="X"):
     for column in ("d3", "int3", "qi", "output_drain"):
         cell.strap(column)
 
-    # gate contacts
-    cell.gate_contact(["input"], cell.x("input_source"), "low")
+    # gate contacts, the input's clear of the left edge by the pin margin
+    cell.gate_contact(["input"], max(cell.x("input_source"), cell.snap(cell.pin_margin + half + r["M1.c1"])), "low")
     cell.gate_contact(["weak"], reach, "high")
     x = max(cell.x("stack_source"), cell.clear_of("weak"))
     cell.gate_contact(["stack1", "stack2"], x, "low")

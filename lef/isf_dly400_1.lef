@@ -17,7 +17,7 @@ MACRO isf_dly400_1
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.09 1.38 0.37 2.02 ;
+        RECT 0.235 1.38 0.395 2.07 ;
     END
   END A
   PIN X
@@ -26,7 +26,7 @@ MACRO isf_dly400_1
     ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.97 0.81 4.19 2.9 ;
+        RECT 3.925 0.81 4.085 2.9 ;
     END
   END X
   PIN VDD
@@ -49,16 +49,16 @@ MACRO isf_dly400_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.12 0.22 1.28 1.2 ;
-      RECT 3.46 0.22 3.62 1.07 ;
-      RECT 0.55 0.94 0.71 2.46 ;
-      RECT 2.11 0.94 2.27 2.46 ;
-      RECT 2.62 0.94 2.78 2.46 ;
-      RECT 0.71 1.38 1.44 1.54 ;
-      RECT 2.78 1.38 3.78 1.54 ;
-      RECT 2.27 1.86 2.43 2.02 ;
-      RECT 1.12 2.2 1.28 3.56 ;
-      RECT 3.46 2.3 3.62 3.56 ;
+      RECT 1.145 0.22 1.305 1.2 ;
+      RECT 3.415 0.22 3.575 1.07 ;
+      RECT 0.575 0.94 0.735 2.46 ;
+      RECT 2.065 0.94 2.225 2.46 ;
+      RECT 2.575 0.94 2.735 2.46 ;
+      RECT 0.735 1.38 1.465 1.54 ;
+      RECT 2.735 1.38 3.735 1.54 ;
+      RECT 2.225 1.86 2.385 2.02 ;
+      RECT 1.145 2.2 1.305 3.56 ;
+      RECT 3.415 2.3 3.575 3.56 ;
   END
 END isf_dly400_1
 

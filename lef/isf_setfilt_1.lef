@@ -60,7 +60,6 @@ MACRO isf_setfilt_1
       RECT 1.26 0.94 1.42 2.46 ;
       RECT 4.54 0.94 4.7 2.46 ;
       RECT 6.39 0.94 6.55 3.56 ;
-      RECT 0.13 1.38 0.235 1.54 ;
       RECT 1.42 1.38 3.72 1.54 ;
       RECT 0.91 1.86 1.07 2.02 ;
       RECT 4.7 1.86 4.86 2.02 ;

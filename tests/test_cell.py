@@ -47,9 +47,18 @@ def test_off_grid_length_fails():
 
 
 def test_rows_hold_the_kit_output_stage():
+    # n: the nmos gate keeps pSD.j from the pSD over the substrate tie. p: between the rows lie two
+    # gate contacts, their poly pads a poly space apart, each with its Metal1 a space from the
+    # diffusion contacts, and the pmos gate keeps pSD.i inside the pSD that ends at psd_top.
+    n_far = RULES.row("tie_psd_half_height") + RULES["pSD.j"]
+    n = RULES.row("nmos_width_max")
+    clear = RULES["M1.b"] + RULES["M1.c1"] - RULES["Cnt.c"] + RULES["Cnt.a"] / 2
+    p_edge = n_far + n + clear + RULES["Cnt.a"] + 2 * RULES["Cnt.d"] + RULES["Gat.b"] + clear
+    p = RULES.row("psd_top") - RULES["pSD.i"] - p_edge
+    assert (n, p) == pytest.approx((0.74, 1.12))
     cell = Cell("isf_test_1", RULES)
-    assert cell.max_width["n"] >= 0.74
-    assert cell.max_width["p"] >= 1.12
+    assert cell.max_width["n"] == pytest.approx(n)
+    assert cell.max_width["p"] == pytest.approx(p)
 
 
 def test_columns_must_alternate():
@@ -89,17 +98,32 @@ def test_chain_is_whole_sites_with_pins():
     assert boundary.bbox() == db.Box(0, 0, round(cell.width * 1000), round(RULES.row("row_height") * 1000))
 
 
-def test_chain_with_shared_first_stage_keeps_pins_inside():
+def region(cell, layer):
+    return db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer(layer))))
+
+
+def signal_metal(cell):
+    """The Metal1 polygons that carry the A and X labels."""
+    metal = list(region(cell, "Metal1").merged().each())
+    texts = db.Texts(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.text"))))
+    return {text.string: [polygon for polygon in metal if polygon.inside(text.position())][0]
+            for text in texts.each() if text.string in ("A", "X")}
+
+
+# an output stage 0.02 um longer brings the X drain within the pin margin of the eighth site
+@pytest.mark.parametrize("shared, length, sites", [([0, 2], 0.13, 8), ([0, 2], 0.15, 9), ([], 0.13, None)])
+def test_chain_keeps_all_pin_metal_inside_the_pin_margin(shared, length, sites):
     stages = [Stage(0.15, 0.13, 0.15, 0.13), Stage(0.15, 0.25, 0.15, 0.25),
-              Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, 0.13, 0.84, 0.13)]
-    cell = chain("isf_test_1", stages, shared=[0, 2])
-    pins = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.pin"))))
-    keep_out = round(RULES["M1.b"] / 2 * 1000)
-    width = round(cell.width * 1000)
-    signals = [shape.bbox() for shape in pins.each() if shape.bbox().width() < width]
-    assert len(signals) == 2
-    assert all(keep_out <= box.left and box.right <= width - keep_out for box in signals)
-    assert cell.width == 3.84
+              Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, length, 0.84, length)]
+    cell = chain("isf_test_1", stages, shared=shared)
+    margin, width = nm(cell.pin_margin), nm(cell.width)
+    polygons = signal_metal(cell)
+    assert sorted(polygons) == ["A", "X"]
+    for polygon in polygons.values():
+        assert margin <= polygon.bbox().left and polygon.bbox().right <= width - margin
+        assert (db.Region(polygon) - region(cell, "Metal1.pin")).is_empty()
+    if sites:
+        assert cell.width == pytest.approx(sites * RULES.row("site_width"))
 
 
 @pytest.mark.parametrize("shared", [[3], [-1], [0, 1]])
@@ -190,3 +214,123 @@ def test_signal_pin_just_past_the_margin_fails():
     cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin, 3), 1.6)
     with pytest.raises(LayoutError, match="within"):
         cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin + GRID, 3), 1.6)
+
+
+def test_metal_joined_to_a_signal_pin_keeps_the_pin_margin():
+    def with_spur(net, x0, x1, spur):
+        cell = inverter()
+        cell.strap("drain")
+        cell.signal_pin(net, x0, 1.3, x1, 1.9)
+        cell.metal(spur[0], 1.5, spur[1], 1.7)
+        return cell
+
+    margin = Cell("isf_test_1", RULES).pin_margin
+    inner = round(margin + 0.1, 3)
+    with_spur("A", inner, 0.5, (margin, 0.5)).merged()
+    with pytest.raises(LayoutError, match="Metal1 of pin A spans"):
+        with_spur("A", inner, 0.5, (round(margin - GRID, 3), 0.5)).merged()
+
+    width = inverter().width
+    outer, inner = round(width - margin, 3), round(width - margin - 0.1, 3)
+    left = round(outer - 0.3, 3)
+    with_spur("Y", left, inner, (left, outer)).merged()
+    with pytest.raises(LayoutError, match="Metal1 of pin Y spans"):
+        with_spur("Y", left, inner, (left, round(outer + GRID, 3))).merged()
+
+
+@pytest.mark.parametrize("layer, rule", [("Metal1", "M1.d"), ("GatPoly", "Gat.e")])
+def test_least_area_at_and_just_under_the_rule(layer, rule):
+    width = 0.18
+    length = round(RULES[rule] / width, 3)
+    RULES.dbu(length)
+    assert width * length == pytest.approx(RULES[rule])
+
+    exact = Cell("isf_test_1", RULES)
+    exact._draw(layer, 1.0, 1.0, 1.0 + width, 1.0 + length)
+    exact.merged()
+
+    short = Cell("isf_test_1", RULES)
+    short._draw(layer, 1.0, 1.0, 1.0 + width, round(1.0 + length - GRID, 3))
+    with pytest.raises(LayoutError, match=rf"{layer} at \(1.0, 1.0\) has an area of .* under {rule}"):
+        short.merged()
+
+
+def test_contact_endcap_is_x_or_y():
+    cell = inverter()
+    cell.gate_contact(["gate"], cell.x("source"), "low", endcap="y")
+    with pytest.raises(LayoutError, match="neither x nor y"):
+        inverter().gate_contact(["gate"], cell.x("source"), "low", endcap="z")
+
+
+# a shared contact's diffusion is as tall as the wider of its gates, whichever side it is on
+@pytest.mark.parametrize("left, right", [((0.56, 0.84), (0.42, 0.60)), ((0.42, 0.60), (0.56, 0.84))])
+def test_shared_diffusion_is_as_wide_as_the_wider_gate(left, right):
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("a", n="VSS", p="VDD"), Gate("g", "A", left[0], 0.13, left[1], 0.13), Diff("m", n="Y", p="Y"),
+                Gate("h", "A", right[0], 0.13, right[1], 0.13), Diff("b", n="VSS", p="VDD")])
+    column = cell.columns["m"]
+    activ = region(cell, "Activ").merged()
+    for row, index in (("n", 0), ("p", 1)):
+        wide = max(left[index], right[index])
+        for height, covered in ((wide, True), (round(wide + GRID, 3), False)):
+            y0, y1 = cell._rows(row, height)
+            box = db.Region(db.Box(nm(column.left), nm(y0), nm(column.right), nm(y1)))
+            assert (box - activ).is_empty() == covered
+
+
+# a gate column is as long as the longer of its two gates, whichever row it is in
+@pytest.mark.parametrize("ln, lp", [(0.30, 0.13), (0.13, 0.30)])
+def test_gate_column_is_as_long_as_the_longer_gate(ln, lp):
+    cell = inverter(wn=0.42, ln=ln, wp=0.42, lp=lp)
+    column = cell.columns["gate"]
+    assert round(column.right - column.left, 3) == max(ln, lp)
+    poly = region(cell, "GatPoly")
+    assert poly.separation_check(region(cell, "Cont"), nm(RULES["Cnt.f"])).is_empty()
+
+
+def reach_back(width, rules=RULES):
+    """Stage 1 shares its source with stage 2 and reaches back past stage 0, which stands alone."""
+    stages = [Stage(width, 0.13, width, 0.13)] + [Stage(0.15, 0.13, 0.15, 0.13)] * 3
+    return chain("isf_test_1", stages, shared=[1], rules=rules)
+
+
+def contact_on(cell, track, x0, x1):
+    y = nm(cell.tracks[track])
+    found = [box.center().x for box in (shape.bbox() for shape in region(cell, "Cont").each())
+             if box.center().y == y and nm(x0) <= box.center().x < nm(x1)]
+    assert len(found) == 1
+    return found[0] / 1000
+
+
+def raised_contact_space():
+    rules = Rules()
+    rules.values["Cnt.f"] = 0.30
+    return rules
+
+
+# with the kit's rules the previous gate's poly space sets the contact; a contact space past
+# Gat.b + Cnt.d puts the previous drain farther right, and the contact then lands on it
+@pytest.mark.parametrize("rules, drain_wins", [(RULES, False), (raised_contact_space(), True)], ids=["poly", "drain"])
+def test_reach_back_contact_takes_the_farther_of_drain_and_poly_space(rules, drain_wins):
+    cell = reach_back(0.15, rules)
+    drain, clear = cell.x("drain0"), cell.clear_of("gate0_0")
+    x = contact_on(cell, "high", drain, cell.x("drain1"))
+    assert (drain > clear) == drain_wins and drain != clear
+    assert x == max(drain, clear)
+
+
+# the previous drain comes to Cnt.f from its gate once the gate is as wide as the contact's
+# diffusion, and the next diffusion then starts a Metal1 space past the reach-back contact
+@pytest.mark.parametrize("width", [0.295, 0.30])
+def test_reach_back_contact_keeps_m1_b_from_the_next_strap(width):
+    cell = reach_back(width)
+    metal = list(region(cell, "Metal1").merged().each())
+    y = nm(cell.tracks["high"])
+    x = contact_on(cell, "high", cell.x("drain0"), cell.x("drain1"))
+    ours = [p.bbox() for p in metal if p.inside(db.Point(nm(x), y))][0]
+    theirs = [p.bbox() for p in metal if p.inside(db.Point(nm(cell.x("drain1")), y))][0]
+    space = (theirs.left - ours.right) / 1000
+    assert space >= RULES["M1.b"]
+    if width == 0.30:
+        assert space == RULES["M1.b"]
+    assert region(cell, "Metal1").merged().space_check(nm(RULES["M1.b"])).is_empty()

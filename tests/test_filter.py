@@ -77,3 +77,18 @@ def test_wires_beside_the_rails_keep_m1_e():
     rail = round(cell.rail_inner["n"] * 1000)
     closer = db.Region([db.Box(0, -rail, 3000, rail), db.Box(0, rail + 180, 1500, rail + 340)])
     assert not wide_metal_spacing(closer).is_empty()
+
+
+def test_all_metal_of_the_signal_pins_keeps_the_pin_margin():
+    cell = build()
+    cell.merged()
+    metal = list(region(cell, "Metal1").merged().each())
+    pins = region(cell, "Metal1.pin")
+    low, high = round(cell.pin_margin * 1000), round((cell.width - cell.pin_margin) * 1000)
+    texts = db.Texts(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.text"))))
+    signals = [text for text in texts.each() if text.string in ("A", "X")]
+    assert len(signals) == 2
+    for text in signals:
+        polygon = [polygon for polygon in metal if polygon.inside(text.position())][0]
+        assert low <= polygon.bbox().left and polygon.bbox().right <= high
+        assert (db.Region(polygon) - pins).is_empty()
