@@ -266,9 +266,8 @@ def reason(cell, error):
 
 
 def drawn_width(name, stages):
-    """Width in um of the cell that the generator draws for the candidate, the arrangement that
-    it was drawn in and, where it was not drawn as planned, the reason. The width is None when no
-    arrangement could be drawn."""
+    """Width in um of the cell that the generator draws for the candidate, the layout that it is
+    drawn with and, where the generator refuses it, no width and the reason."""
     check_stages(stages)
     cell = f"cand_{name}"
     kinds = [stage[0] for stage in stages]
@@ -285,15 +284,11 @@ def drawn_width(name, stages):
         except LayoutError as error:
             return None, "filter", reason(cell, error)
 
-    chained = [layout_stage(stage) for stage in stages]
+    arrangement = ",".join(map(str, SHARED))
     try:
-        return chain(cell, chained, shared=SHARED).width, ",".join(map(str, SHARED)), ""
+        return chain(cell, [layout_stage(stage) for stage in stages], shared=SHARED).width, arrangement, ""
     except LayoutError as error:
-        refused = f"shared {','.join(map(str, SHARED))}: {reason(cell, error)}"
-    try:
-        return chain(cell, chained).width, "none", refused
-    except LayoutError as error:
-        return None, "", f"{refused}; none: {reason(cell, error)}"
+        return None, arrangement, reason(cell, error)
 
 
 def sites(width):

@@ -149,26 +149,12 @@ def test_schmitt_out_of_the_restoring_place_is_not_drawn():
     assert width is None and "restoring stage" in note
 
 
-def test_refused_sharing_falls_back_to_separate_stages(monkeypatch):
-    def unshared_only(name, stages, shared=()):
-        if shared:
-            raise LayoutError(f"{name}: stages {list(shared)} can't share sources")
-        return chain(name, stages)
-
-    monkeypatch.setattr(delay_study, "chain", unshared_only)
-    width, arrangement, note = delay_study.drawn_width("Z1", candidate())
-    stages = [Stage(0.15, 0.13, 0.15, 0.13), Stage(0.15, 0.5, 0.15, 0.5),
-              Stage(0.15, 0.13, 0.15, 0.13), Stage(0.56, 0.13, 0.84, 0.13)]
-    assert (width, arrangement) == (chain("isf_test_1", stages).width, "none")
-    assert note == "shared 0,2: stages [0, 2] can't share sources"
-
-
-def test_candidate_that_no_arrangement_draws_has_no_width(monkeypatch):
+def test_candidate_that_the_chain_refuses_has_no_width(monkeypatch):
     def refuse(name, stages, shared=()):
         raise LayoutError(f"{name}: no room")
 
     monkeypatch.setattr(delay_study, "chain", refuse)
-    assert delay_study.drawn_width("Z1", candidate()) == (None, "", "shared 0,2: no room; none: no room")
+    assert delay_study.drawn_width("Z1", candidate()) == (None, "0,2", "no room")
 
 
 def test_width_off_the_sites_fails():
