@@ -25,6 +25,10 @@ class NarrowError(BenchError):
     """The filter passes even the narrowest pulse that the bench draws."""
 
 
+class WideError(BenchError):
+    """The filter rejects every pulse up to the widest that the search draws."""
+
+
 SENSES = {
     # sense: (A at rest, A during the pulse, extreme of X that the judge reads)
     "rise": ("low", "high", "max"),
@@ -32,7 +36,7 @@ SENSES = {
 }
 
 
-def write_pulse_deck(folder, cell, netlist, header, vdd, temp, sense, width):
+def write_pulse_deck(folder, cell, netlist, header, vdd, temp, sense, width, template=TEMPLATE):
     """A pulse of `width` between the 50% points of edges of the delay bench's slew."""
     if width < RAMP:
         raise BenchError(f"a pulse of {width * 1e12:.1f} ps is narrower than the {RAMP * 1e12:.1f} ps edge")
@@ -60,7 +64,7 @@ def write_pulse_deck(folder, cell, netlist, header, vdd, temp, sense, width):
         "extreme": extreme,
     }
     deck = folder / f"pulse_{sense}.sp"
-    deck.write_text(delay.fill(TEMPLATE, values))
+    deck.write_text(delay.fill(template, values))
     return deck
 
 
@@ -69,35 +73,46 @@ def rejected(measures, vdd, sense, fraction=0.5):
     and after it."""
     rest = 0.0 if sense == "rise" else vdd
     if abs(measures["before_v"] - rest) > REST_FRACTION * vdd:
-        raise BenchError(f"X is at {measures['before_v']:.4g} V before the {sense} pulse, not at its rail")
+        raise BenchError(f"the output is at {measures['before_v']:.4g} V before the {sense} pulse, not at its rail")
     return abs(measures["extreme_v"] - rest) < fraction * vdd
 
 
-def widest_rejected(is_rejected, narrowest=RAMP, guess=FIRST_GUESS, widest=WIDEST, resolution=RESOLUTION):
-    """Widest width for which is_rejected holds, to within `resolution` below the first width that
-    passes. The bracket doubles from `guess` until a pulse passes, then halves."""
+def bracket(is_rejected, narrowest=RAMP, guess=FIRST_GUESS, widest=WIDEST, resolution=RESOLUTION, growth=2.0):
+    """Widest width found rejected and narrowest found passed, at most `resolution` apart. The
+    bracket grows by `growth` from `guess` until a pulse passes, then halves."""
     if not is_rejected(narrowest):
         raise NarrowError(f"the narrowest pulse that the bench draws ({narrowest * 1e12:.1f} ps) is not rejected")
     low, high = narrowest, max(guess, narrowest)
     while is_rejected(high):
         low = high
         if high >= widest:
-            raise BenchError(f"every pulse up to {widest * 1e12:.0f} ps is rejected")
-        high = min(2 * high, widest)
+            raise WideError(f"every pulse up to {widest * 1e12:.0f} ps is rejected")
+        high = min(growth * high, widest)
     while high - low > resolution:
         middle = (low + high) / 2
         if is_rejected(middle):
             low = middle
         else:
             high = middle
-    return low
+    return low, high
+
+
+def widest_rejected(is_rejected, narrowest=RAMP, guess=FIRST_GUESS, widest=WIDEST, resolution=RESOLUTION):
+    """Widest width for which is_rejected holds, to within `resolution` below the first width that
+    passes."""
+    return bracket(is_rejected, narrowest, guess, widest, resolution)[0]
+
+
+def pulse_judge(cell, netlist, folder, vdd, temp, header, sense, fraction=0.5, template=TEMPLATE):
+    """is_rejected(width) of one sense, one ngspice run a call."""
+    def is_rejected(width):
+        deck = write_pulse_deck(folder, cell, netlist, header, vdd, temp, sense, width, template)
+        return rejected(delay.ngspice(deck, ("before_v", "extreme_v")), vdd, sense, fraction)
+    return is_rejected
 
 
 def reject_width(cell, netlist, folder, vdd, temp, header, sense, fraction=0.5):
-    def is_rejected(width):
-        deck = write_pulse_deck(folder, cell, netlist, header, vdd, temp, sense, width)
-        return rejected(delay.ngspice(deck, ("before_v", "extreme_v")), vdd, sense, fraction)
-    return widest_rejected(is_rejected)
+    return widest_rejected(pulse_judge(cell, netlist, folder, vdd, temp, header, sense, fraction))
 
 
 def pick(rise, fall):

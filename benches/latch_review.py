@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""The two cases of the second design review on a latch netlist: D changing 100 ps before GATE
+falls, and 1000 fC on int3 in hold with GATE rising 3 ns later, with and without R."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import delay
+from delay import BenchError, number
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+RACE_TEMPLATE = BENCH / "latch_race.sp.tmpl"
+STRIKE_TEMPLATE = BENCH / "latch_strike.sp.tmpl"
+FOLDER = ROOT / "build" / "review" / "latch"
+CELL = "isf_dlhq_rh_1"
+
+RAMP = delay.SLEW / 0.6
+CLOSE = 3e-9
+LEAD = 100e-12
+SOON = 0.5e-9
+LATE = 5e-9
+
+STRIKE = 4e-9
+OPEN_AFTER = 3e-9
+OPEN_FOR = 2e-9
+AFTER_OPEN = 5e-9
+CHARGE = 1000e-15
+SHAPES = {"fast": (5e-12, 50e-12), "slow": (20e-12, 200e-12)}
+DECAYED = 0.1
+CHARGE_TOLERANCE = 0.02
+
+# nets of R alone, which a copy without R loses with every device and capacitor on them
+R_NETS = ("r1n", "r2n", "r1p", "r2p")
+
+RACE_MEASURES = tuple(f"{net}_{when}_v" for when in ("soon", "late") for net in ("int2", "int5", "int3", "qi", "q"))
+STRIKE_MEASURES = ("charge_c", "high_v", "low_v", "int3_open_v")
+
+
+def peak_current(charge, rise, fall):
+    """I0 of I0 (exp(-t/tf) - exp(-t/tr)), whose integral is I0 (tf - tr)."""
+    if not 0 < rise < fall:
+        raise BenchError(f"a strike needs 0 < tr < tf, got tr {rise} s and tf {fall} s")
+    return charge / (fall - rise)
+
+
+def decayed_after(rise, fall, fraction=DECAYED):
+    """Time from the strike's start until its current has fallen below `fraction` of its peak."""
+    def shape(t):
+        return math.exp(-t / fall) - math.exp(-t / rise)
+    top = math.log(fall / rise) * rise * fall / (fall - rise)
+    low, high = top, top + 50 * fall
+    target = fraction * shape(top)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if shape(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def without_nets(text, nets):
+    """The netlist without every device and capacitor that touches one of the nets."""
+    kept, dropped = [], 0
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words and words[0][0] in "XxCcMm" and not words[0].startswith("."):
+            terminals = words[1:5] if words[0][0] in "XxMm" else words[1:3]
+            if any(word in nets for word in terminals):
+                dropped += 1
+                continue
+        kept.append(line)
+    devices = [line for line in text.splitlines() if line.split()[:1] and line.split()[0][0] in "XxMm"]
+    gone = [line for line in devices if any(word in nets for word in line.split()[1:5])]
+    if len(gone) != 6:
+        raise BenchError(f"R should be six devices on {', '.join(nets)}, found {len(gone)}")
+    return "".join(kept)
+
+
+def with_ports(text, cell, nets):
+    """The netlist with inner nets added to the end of the cell's port list."""
+    pattern = re.compile(rf"^(\.subckt\s+{cell}\s[^\n]*)$", flags=re.M | re.I)
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"no single .subckt {cell} line in the netlist")
+    return pattern.sub(lambda match: match.group(1) + " " + " ".join(nets), text)
+
+
+def level(value, vdd):
+    """Logic value of a node voltage, or None between a tenth and nine tenths of the supply."""
+    if value < 0.1 * vdd:
+        return 0
+    if value > 0.9 * vdd:
+        return 1
+    return None
+
+
+def race(cell, netlist, folder, vdd, temp, header, sense):
+    """Parts 1 to 3, qi and Q soon and long after GATE falls, D having changed LEAD earlier."""
+    old, new = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
+    edge = CLOSE + RAMP / 2 - LEAD - RAMP / 2
+    values = {
+        "sense": "rising" if sense == "rise" else "falling",
+        "lead": number(LEAD),
+        "header": str(header),
+        "netlist": str(netlist),
+        "cell": cell,
+        "temp": number(temp),
+        "vdd": number(vdd),
+        "close": number(CLOSE),
+        "closed": number(CLOSE + RAMP),
+        "old": number(old),
+        "new": number(new),
+        "d_start": number(edge),
+        "d_end": number(edge + RAMP),
+        "load": number(delay.LOAD),
+        "soon": number(CLOSE + SOON),
+        "late": number(CLOSE + LATE),
+        "stop": number(CLOSE + LATE + 0.1e-9),
+    }
+    deck = folder / f"race_{sense}.sp"
+    deck.write_text(delay.fill(RACE_TEMPLATE, values))
+    measures = delay.ngspice(deck, RACE_MEASURES)
+    # int2, int5, int3 and Q hold D, qi its inverse
+    ends = {}
+    for name, value in measures.items():
+        logic = level(value, vdd)
+        if logic is not None and name.startswith("qi_"):
+            logic = 1 - logic
+        new_value = 1 if sense == "rise" else 0
+        ends[name[:-2]] = "between" if logic is None else ("new" if logic == new_value else "old")
+    return ends
+
+
+def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_r"):
+    """Q's largest move from its rail, as a fraction of the supply, from the moment the strike
+    current has decayed below a tenth of its peak to 5 ns after GATE next rises."""
+    rise, fall = SHAPES[shape]
+    rail = vdd if stored else 0.0
+    opened = STRIKE + OPEN_AFTER
+    values = {
+        "charge": number(CHARGE),
+        "stored": str(stored),
+        "header": str(header),
+        "netlist": str(netlist),
+        "cell": cell,
+        "temp": number(temp),
+        "vdd": number(vdd),
+        "close": number(1e-9),
+        "closed": number(1e-9 + RAMP),
+        "open": number(opened),
+        "opened": number(opened + RAMP),
+        "reclose": number(opened + OPEN_FOR),
+        "reclosed": number(opened + OPEN_FOR + RAMP),
+        "stored_v": number(rail),
+        # the strike pulls int3 away from the value that it holds
+        "from": "int3" if stored else "0",
+        "to": "0" if stored else "int3",
+        "peak_current": number(peak_current(CHARGE, rise, fall)),
+        "strike": number(STRIKE),
+        "rise_tau": number(rise),
+        "fall_tau": number(fall),
+        "judged": number(STRIKE + decayed_after(rise, fall)),
+        "load": number(delay.LOAD),
+        "stop": number(opened + AFTER_OPEN),
+    }
+    deck = folder / f"strike_{label}_{stored}_{shape}.sp"
+    deck.write_text(delay.fill(STRIKE_TEMPLATE, values))
+    measures = delay.ngspice(deck, STRIKE_MEASURES)
+    if abs(abs(measures["charge_c"]) - CHARGE) > CHARGE_TOLERANCE * CHARGE:
+        raise BenchError(f"the strike source delivered {measures['charge_c'] * 1e15:.1f} fC, not {CHARGE * 1e15:.0f} fC")
+    excursion = max(abs(measures["high_v"] - rail), abs(measures["low_v"] - rail)) / vdd
+    return excursion, measures["int3_open_v"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / f"{CELL}.spice"))
+    parser.add_argument("--corner", default="fast_1p32V_m40C", choices=list(delay.CORNERS))
+    parser.add_argument("--dir", default=str(FOLDER))
+    args = parser.parse_args(argv)
+    process, vdd, temp = delay.CORNERS[args.corner]
+
+    try:
+        text = Path(args.netlist).read_text() if Path(args.netlist).is_file() else None
+        if text is None:
+            raise BenchError(f"netlist {args.netlist} not found")
+        folder = Path(args.dir) / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        raced = folder / f"{CELL}_race.spice"
+        raced.write_text(with_ports(text, CELL, ("int2", "int5", "int3", "qi")))
+        struck = folder / f"{CELL}_strike.spice"
+        struck.write_text(with_ports(text, CELL, ("int3",)))
+        bare = folder / f"{CELL}_without_r.spice"
+        bare.write_text(with_ports(without_nets(text, R_NETS), CELL, ("int3",)))
+
+        net, run_folder, header = delay.prepare(raced, folder, process)
+        for sense in ("rise", "fall"):
+            ends = race(CELL, net, run_folder, vdd, temp, header, sense)
+            print(f"race_{sense}: " + " ".join(f"{name} {value}" for name, value in ends.items()))
+        for label, path in (("with_r", struck), ("without_r", bare)):
+            for stored in (0, 1):
+                for shape in SHAPES:
+                    excursion, int3 = strike(CELL, path.resolve(), run_folder, vdd, temp, header, stored, shape, label)
+                    print(f"strike_{label}_{stored}_{shape}: q_excursion {excursion * 100:.1f}% int3_at_open {int3:.3f} V")
+    except BenchError as error:
+        print(f"latch review: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
