@@ -2,7 +2,6 @@
 """Delay cell candidates drawn by the layout generator, extracted, at the typical corner."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -74,20 +73,9 @@ def candidate(name, weak, restoring, shared):
     cell = f"isf_study_{name.lower()}"
     stages = [INPUT, Stage(0.15, weak, 0.15, weak), Stage(0.15, restoring, 0.15, restoring), OUTPUT]
     folder = FOLDER / name
-    for part in ("signoff", "cells", "build/gds"):
-        (folder / part).mkdir(parents=True, exist_ok=True)
     layout = chain(cell, stages, shared=shared)
-    layout.write(folder / "build" / "gds" / f"{cell}.gds")
     text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
-    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by benches/delay_extracted.py\n" + text)
-    (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=filter_study.PORTS,
-                                                                              script="benches/delay_extracted.py"))
-
-    result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
-                            capture_output=True, text=True)
-    netlist = folder / "build" / "extracted" / f"{cell}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise delay.BenchError(f"{name}: extraction failed\n{result.stdout}{result.stderr}")
+    netlist = filter_study.extract_project(folder, layout, text, filter_study.PORTS, "benches/delay_extracted.py")
     process, vdd, temp = delay.CORNERS[CORNER]
     figures = delay.run(cell, netlist, folder / "run", vdd, temp, process)
     return layout.width, figures

@@ -169,20 +169,28 @@ ports = "{ports}"
 PORTS = "X A VDD VSS"
 
 
-def extract(folder, cell, sizes):
-    """Draws the candidate and extracts it in a signoff project folder of its own."""
+def extract_project(folder, layout, schematic, ports, script):
+    """Writes a drawn cell and its schematic into a signoff project folder of its own and
+    returns the netlist that `signoff extract` makes of them."""
+    cell = layout.name
     for part in ("signoff", "cells", "build/gds"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    filter_cell(cell, sizes).write(folder / "build" / "gds" / f"{cell}.gds")
-    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by benches/filter_study.py\n"
-                                                     + netlist(cell, sizes))
-    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=PORTS, script="benches/filter_study.py"))
+    layout.write(folder / "build" / "gds" / f"{cell}.gds")
+    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: written by {script}\n" + schematic)
+    (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=cell, ports=ports, script=script))
+    path = folder / "build" / "extracted" / f"{cell}.spice"
+    # a netlist left by an earlier run must not pass for this one
+    path.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "extract", "signoff/study.toml", cell], cwd=folder,
                             capture_output=True, text=True)
-    path = folder / "build" / "extracted" / f"{cell}.spice"
     if result.returncode != 0 or not path.is_file():
         raise delay.BenchError(f"{cell}: extraction failed in {folder}\n{result.stdout}{result.stderr}")
     return path
+
+
+def extract(folder, cell, sizes):
+    """Draws the candidate and extracts it in a signoff project folder of its own."""
+    return extract_project(folder, filter_cell(cell, sizes), netlist(cell, sizes), PORTS, "benches/filter_study.py")
 
 
 def simulate(job):

@@ -64,7 +64,7 @@ def copy_layout(cell, source, target):
     layout.write(str(target), options)
 
 
-def project(cell, folder):
+def project(cell, folder, ports=PORTS):
     """Scratch signoff project of one kit cell: layout, schematic and configuration."""
     cdl = library() / "cdl" / "sg13g2_stdcell.cdl"
     gds = library() / "gds" / "sg13g2_stdcell.gds"
@@ -72,10 +72,10 @@ def project(cell, folder):
         if not path.is_file():
             raise BenchError(f"kit file {path} not found")
 
-    ports, text = subcircuit(cdl.read_text(), cell)
-    # the benches place every cell as X A VDD VSS, so any other order can't be measured
-    if ports != PORTS:
-        raise BenchError(f"{cell} has ports {' '.join(ports)} in the kit, the benches need {' '.join(PORTS)}")
+    found, text = subcircuit(cdl.read_text(), cell)
+    # a bench places the cell in one port order, so any other order can't be measured
+    if found != ports:
+        raise BenchError(f"{cell} has ports {' '.join(found)} in the kit, the benches need {' '.join(ports)}")
 
     for part in ("signoff", "cells", "build/gds"):
         (folder / part).mkdir(parents=True, exist_ok=True)
@@ -86,10 +86,10 @@ def project(cell, folder):
                                                                                   script="benches/kit_extracted.py"))
 
 
-def extract(cell):
+def extract(cell, ports=PORTS):
     """Extracted netlist of one kit cell; a failure carries what signoff printed, unchanged."""
     folder = FOLDER / cell
-    project(cell, folder)
+    project(cell, folder, ports)
     netlist = folder / "build" / "extracted" / f"{cell}.spice"
     # a netlist left by an earlier run must not pass for this one
     netlist.unlink(missing_ok=True)

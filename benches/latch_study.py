@@ -11,10 +11,16 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import delay
+import filter_study
+import kit_extracted
 import latch
 import latch_review
 import setfilt
 from delay import BenchError, number
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from layout.cell import LayoutError  # noqa: E402
+from layout.isf_dlhq_rh_1 import build  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
@@ -160,13 +166,19 @@ def sized(text, sizes):
     return text
 
 
-def without(text, names):
-    """The netlist without the named devices."""
-    lines = text.splitlines(keepends=True)
-    kept = [line for line in lines if line.split()[:1] and line.split()[0] in names]
-    if len(kept) != len(names):
-        raise BenchError(f"the netlist lacks some of {', '.join(names)}")
-    return "".join(line for line in lines if line not in kept)
+def without_feedback(text):
+    """The netlist without the feedback pair of S, the two devices gated by qi with a terminal on
+    sn or sp. It works on the schematic and on an extracted netlist, whose devices are renamed."""
+    kept, dropped = [], 0
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if len(words) > 4 and words[0][0] in "Xx" and words[2] == "qi" and {words[1], words[3]} & {"sn", "sp"}:
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped != 2:
+        raise BenchError(f"S should have two feedback devices, found {dropped}")
+    return "".join(kept)
 
 
 def write_hold_deck(folder, cell, netlist, header, vdd, temp, stored):
@@ -241,26 +253,34 @@ def strikes(cell, netlist, folder, vdd, temp, header):
 def describe(sizes):
     def pair(n, p):
         return f"n {sizes[n][0]:g}/{sizes[n][1]:g} p {sizes[p][0]:g}/{sizes[p][1]:g}"
-    return (pair(*WEAK), pair(STACK_N[0], STACK_P[0]), pair(*FEEDBACK), pair(C_N[0], C_P[0]), pair(R_N[0], R_P[0]))
+    return (pair(*WEAK), pair(STACK_N[0], STACK_P[0]), pair(*FEEDBACK), pair(C_N[0], C_P[0]), pair(R_N[0], R_P[0]),
+            pair(*OUTPUT))
 
 
 def simulate(job):
-    """Figures of one candidate's schematic."""
-    name, candidate = job
-    cell = f"isf_latch_{name.lower()}"
-    folder = FOLDER / name
+    """Figures of one candidate's schematic, or of its drawn and extracted layout."""
+    name, candidate, extracted = job
+    label = f"{name}-extracted" if extracted else name
+    cell = f"isf_latch_{name.lower().replace('.', '_').replace('-', '_')}"
+    folder = FOLDER / label
     folder.mkdir(parents=True, exist_ok=True)
     text = SCHEMATIC.read_text()
-    result = {"name": name}
+    result = {"name": label}
     try:
         sizes = sizes_of(candidate, text)
         result["sizes"] = sizes
         body = sized(text, sizes).replace(CELL, cell)
-        path = folder / f"{cell}.spice"
-        path.write_text(f"* {cell}: written by benches/latch_study.py\n" + body)
+        if extracted:
+            layout = build(sizes, cell)
+            result["sites"] = round(layout.width / layout.rules.row("site_width"))
+            path = filter_study.extract_project(folder, layout, body, PORTS, "benches/latch_study.py")
+            body = path.read_text()
+        else:
+            path = folder / f"{cell}.spice"
+            path.write_text(f"* {cell}: written by benches/latch_study.py\n" + body)
         bypass = folder / f"{cell}_bypass.spice"
         bypass.write_text(f"* {cell} without the feedback pair of S: written by benches/latch_study.py\n"
-                          + without(body, FEEDBACK))
+                          + without_feedback(body))
 
         for corner, (process, vdd, temp) in delay.CORNERS.items():
             net, run_folder, header = delay.prepare(path, folder / corner, process)
@@ -272,9 +292,41 @@ def simulate(job):
                 result["reject"] = latch.rejects(cell, net, run_folder, vdd, temp, header, figures)
                 net, run_folder, header = delay.prepare(bypass, folder / f"{corner}_bypass", process)
                 result["bypass"] = latch.rejects(cell, net, run_folder, vdd, temp, header, figures)
+    except (BenchError, LayoutError) as error:
+        result["error"] = str(error).splitlines()[0]
+    return result
+
+
+KIT = "sg13g2_dlhq_1"
+
+
+def kit():
+    """The kit's latch, extracted by signoff, on the same bench: dq at every corner, both
+    energies and the edge capture at the typical corner, and the widest rejected pulses at the
+    fast corner."""
+    result = {"name": KIT}
+    try:
+        netlist = kit_extracted.extract(KIT, tuple(PORTS.split()))
+        for corner, (process, vdd, temp) in delay.CORNERS.items():
+            net, run_folder, header = delay.prepare(netlist, FOLDER / KIT / corner, process)
+            result[corner] = latch.transparent(KIT, net, run_folder, vdd, temp, header)
+            if corner == TYPICAL:
+                result[corner].update(latch.captures(KIT, net, run_folder, vdd, temp, header, result[corner]))
+            if corner == FAST:
+                result["reject"] = latch.rejects(KIT, net, run_folder, vdd, temp, header, result[corner])
     except BenchError as error:
         result["error"] = str(error).splitlines()[0]
     return result
+
+
+def kit_row(result):
+    if "error" in result:
+        return f"{result['name']} {result['error']}"
+    typical = result[TYPICAL]
+    return (f"{result['name']}: dq_ps " + " ".join(f"{result[corner]['dq_ps']:.0f}" for corner in delay.CORNERS)
+            + f", reject_ps {width(result['reject']['rise'])} {width(result['reject']['fall'])} (fast)"
+            + f", transparent_energy_fj {typical['transparent_energy_fj']:.2f}, gate_energy_fj {typical['gate_energy_fj']:.2f}"
+            + f", edge_capture_ps {typical['edge_capture_ps']:.0f} (typical)")
 
 
 def width(seconds):
@@ -284,8 +336,8 @@ def width(seconds):
 def row(result):
     name = result["name"]
     if "error" in result:
-        return f"{name:8} {result['error']}"
-    weak_text, stack, feedback, element, restorer = describe(result["sizes"])
+        return f"{name:12} {result['error']}"
+    weak_text, stack, feedback, element, restorer, output = describe(result["sizes"])
     dq = [result[corner]["dq_ps"] for corner in delay.CORNERS]
     typical = result[TYPICAL]
     excursion = max(result[corner]["hold"][stored][0] for corner in delay.CORNERS for stored in (0, 1))
@@ -293,13 +345,14 @@ def row(result):
     restore = "stays" if None in restores else f"{max(restores):.0f}"
     struck = max(result[corner]["strike"] for corner in delay.CORNERS)
     reject, bypass = result["reject"], result["bypass"]
-    return (f"{name:8} {weak_text:20} {stack:20} {feedback:20} {element:22} {restorer:22} "
+    sites = f"{result['sites']:5d}" if "sites" in result else f"{'-':>5}"
+    return (f"{name:12} {weak_text:20} {stack:20} {feedback:20} {element:22} {restorer:22} {output:22} {sites} "
             + " ".join(f"{value:6.0f}" for value in dq)
             + f" {width(reject['rise']):>5} {width(reject['fall']):>5} {width(bypass['rise']):>5} {width(bypass['fall']):>5}"
             + f" {typical['transparent_energy_fj']:6.2f} {typical['gate_energy_fj']:5.2f} {excursion * 100:5.1f} {restore:>6} {struck * 100:5.1f}")
 
 
-HEADING = (f"{'name':8} {'weak':20} {'stack':20} {'feedback':20} {'C-element':22} {'R':22} {'dq_tt':>6} {'dq_ss':>6} {'dq_ff':>6}"
+HEADING = (f"{'name':12} {'weak':20} {'stack':20} {'feedback':20} {'C-element':22} {'R':22} {'output':22} {'sites':>5} {'dq_tt':>6} {'dq_ss':>6} {'dq_ff':>6}"
            f" {'rise':>5} {'fall':>5} {'brise':>5} {'bfall':>5} {'e_tr':>6} {'e_gt':>5} {'q_%':>5} {'rst_ps':>6} {'hit_%':>5}")
 
 
@@ -307,12 +360,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="candidates to run (default: all)")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--extracted", action="store_true", help="draw and extract each candidate")
+    parser.add_argument("--kit", action="store_true", help=f"run {KIT}, extracted, instead")
     args = parser.parse_args(argv)
+    if args.kit:
+        result = kit()
+        print(kit_row(result))
+        return 1 if "error" in result else 0
     unknown = [name for name in args.names if name not in CANDIDATES]
     if unknown:
         print(f"latch_study: unknown candidates {', '.join(unknown)}", file=sys.stderr)
         return 1
-    jobs = [(name, CANDIDATES[name]) for name in args.names or CANDIDATES]
+    jobs = [(name, CANDIDATES[name], args.extracted) for name in args.names or CANDIDATES]
 
     print(HEADING)
     failed = False

@@ -56,14 +56,21 @@ def test_device_without_its_size_fails():
 # netlist edits
 
 def test_bypass_leaves_out_only_the_feedback_pair():
-    text = latch_study.without(SCHEMATIC, latch_study.FEEDBACK)
+    text = latch_study.without_feedback(SCHEMATIC)
     assert set(latch_study.instances(SCHEMATIC)) - set(latch_study.instances(text)) == {"XSFN", "XSFP"}
 
 
-def test_bypass_of_a_missing_device_fails():
-    text = latch_study.without(SCHEMATIC, ("XSFN",))
-    with pytest.raises(delay.BenchError, match="lacks"):
-        latch_study.without(text, latch_study.FEEDBACK)
+def test_bypass_finds_the_pair_by_its_nets_under_other_names():
+    renamed = re.sub(r"^XSF([NP])", r"X9\1", SCHEMATIC, flags=re.M)
+    text = latch_study.without_feedback(renamed)
+    assert set(latch_study.instances(renamed)) - set(latch_study.instances(text)) == {"X9N", "X9P"}
+
+
+@pytest.mark.parametrize("device", ["XSFN", "XSFP"])
+def test_bypass_without_both_feedback_devices_fails(device):
+    text = re.sub(rf"^{device} .*\n", "", SCHEMATIC, flags=re.M)
+    with pytest.raises(delay.BenchError, match="found 1"):
+        latch_study.without_feedback(text)
 
 
 def test_inner_nets_become_ports():
@@ -142,3 +149,22 @@ def test_garbled_hold_measure_fails():
     text = "\n".join(f"{name} = 0" for name in latch_study.HOLD_MEASURES).replace("end3_v = 0", "end3_v = nan")
     with pytest.raises(delay.BenchError, match="end3_v"):
         delay.parse_measures(text, latch_study.HOLD_MEASURES)
+
+
+# the kit's latch
+
+def test_kit_extraction_failure_is_reported_not_zero(monkeypatch):
+    def refuse(cell, ports):
+        raise delay.BenchError("extraction failed")
+    monkeypatch.setattr(latch_study.kit_extracted, "extract", refuse)
+    result = latch_study.kit()
+    assert result["error"] == "extraction failed"
+    assert latch_study.kit_row(result) == "sg13g2_dlhq_1 extraction failed"
+
+
+def test_kit_row_shows_a_latch_without_filter_as_a_bound():
+    figures = {"dq_ps": 200.4, "transparent_energy_fj": 20.0, "gate_energy_fj": 10.0, "edge_capture_ps": 109.2}
+    result = {"name": "sg13g2_dlhq_1", "reject": {"rise": None, "fall": 180e-12},
+              **{corner: dict(figures) for corner in delay.CORNERS}}
+    row = latch_study.kit_row(result)
+    assert "reject_ps <167 180 (fast)" in row and "dq_ps 200 200 200" in row
