@@ -1,4 +1,4 @@
-CELLS := isf_dly200_1 isf_dly400_1 isf_setfilt_1
+CELLS := isf_dly200_1 isf_dly400_1 isf_setfilt_1 isf_dlhq_rh_1
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed

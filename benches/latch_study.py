@@ -141,6 +141,13 @@ for ln in (0.5, 0.8, 1.2):
                 if candidate not in CANDIDATES.values():
                     CANDIDATES[f"K{ln:g}-{cp:g}-{lp:g}-{cn:g}"] = candidate
 
+# I3 and R on the chosen C-element, S and output stage (I3 0.6/0.3 with R p 0.6 is J0.56-0.9)
+CHOSEN = {**STRONG, "XON": (0.56, 0.13), "XOP": (0.84, 0.13)}
+for ln, lp in ((0.6, 0.3), (0.45, 0.25), (0.4, 0.2), (0.3, 0.2), (0.3, 0.15)):
+    for wp in (0.45, 0.6):
+        if (ln, lp, wp) != (0.6, 0.3, 0.6):
+            CANDIDATES[f"L{ln:g}-{lp:g}-{wp:g}"] = {**CHOSEN, **weak(ln, lp), **group(R_P, wp, 0.13)}
+
 
 def instances(text):
     return re.findall(r"^(X\w+) ", text, flags=re.M)

@@ -18,23 +18,43 @@ class LayoutError(Exception):
 class Diff:
     """A diffusion column, contacted in each row where a net is given. A contacted column before
     a break or at the end of the columns may have its p contact `shift` um right of its n contact,
-    with the p diffusion run out under it."""
+    with the p diffusion run out under it. A Via1 to each Metal2 lane in `lanes` is dropped from
+    the contact of the row on the lane's side of the channel."""
     name: str
     n: str | None = None
     p: str | None = None
     contact: bool = True
     shift: float = 0.0
+    lanes: tuple = ()
 
 
 @dataclass
 class Gate:
-    """A poly column over both rows; a width of 0 leaves that row out."""
+    """A poly column over both rows; a width of 0 leaves that row out. With `pnet` the p gate is
+    a net of its own and the poly is split in the channel. `taps` maps a track to the Metal2 lane
+    (or None) of a poly contact on the column itself: low reaches the n gate and the lanes below
+    the channel, high the p gate and the lanes above."""
     name: str
     net: str
     wn: float = 0.0
     ln: float = 0.0
     wp: float = 0.0
     lp: float = 0.0
+    pnet: str | None = None
+    taps: dict = field(default_factory=dict)
+
+    @property
+    def split(self):
+        return self.pnet is not None
+
+    def net_at(self, track):
+        return self.pnet if self.split and track == "high" else self.net
+
+    def poly_at(self, track):
+        """True where the column's poly crosses the track's pad height."""
+        if track in self.taps or (self.wn and self.wp and not self.split):
+            return True
+        return bool(self.wn) if track == "low" else bool(self.wp)
 
 
 @dataclass
@@ -51,6 +71,7 @@ class Column:
     right: float = 0.0
     heights: dict = field(default_factory=dict)
     metal: dict = field(default_factory=dict)
+    half_gap: float = 0.0
 
     def contact_x(self, row):
         shift = getattr(self.slot, "shift", 0.0) if row == "p" else 0.0
@@ -68,6 +89,9 @@ class Cell:
         self.placed = []
         self.width = None
         self.signal_labels = []
+        self.terminals = []
+        self.segments = {}
+        self.poly_routes = {"n": [], "p": []}
         self._row_geometry()
 
     # geometry of the row
@@ -118,6 +142,23 @@ class Cell:
         # a Via1 landed anywhere on a signal pin keeps half a Metal1 space from the cell's sides
         self.pin_margin = self.snap(r["V1.a"] / 2 + max(r["V1.c"], r["V1.c1"]) + r["M1.b"] / 2)
 
+        # Metal2 lanes: one over each track, then more a via pitch apart toward the rails for as
+        # long as a via's Metal1 pad keeps M1.e from the rail
+        self.via_pad = round(r["V1.a"] + 2 * r["V1.c"], 3)
+        self.via_cap = round(r["V1.a"] / 2 + r["V1.c1"], 3)
+        self.via_reach = round(r["V1.a"] / 2 + r["Mn.c1"], 3)
+        pitch = self.snap(max(r["Mn.a"] + r["Mn.b"], r["V1.a"] + r["V1.b"]))
+        self.lanes = dict(self.tracks)
+        for side, track, sign in (("n", "low", -1), ("p", "high", 1)):
+            k = 1
+            while True:
+                y = round(self.tracks[track] + sign * k * pitch, 3)
+                if sign * (self.rail_inner[side] - (y + sign * self.via_cap)) < r["M1.e"] - 1e-9:
+                    break
+                self.lanes[f"{side}{k}"] = y
+                k += 1
+        self.metal2_edge = r.row("metal2_edge")
+
     def snap(self, value):
         grid = self.rules["grid"]
         return round(math.ceil(round(value / grid, 6)) * grid, 3)
@@ -151,6 +192,20 @@ class Cell:
                 raise LayoutError(f"{self.name} {gate.name}: {error}") from None
         if gate.wn == 0 and gate.wp == 0:
             raise LayoutError(f"{self.name} {gate.name}: gate has no device")
+        if gate.split and (gate.pnet == gate.net or not gate.wn or not gate.wp):
+            raise LayoutError(f"{self.name} {gate.name}: a split gate needs two nets and a device in each row")
+        for track, lane in gate.taps.items():
+            if track not in self.tracks:
+                raise LayoutError(f"{self.name} {gate.name}: no track {track!r} for a tap")
+            row = "n" if track == "low" else "p"
+            if (gate.split or not (gate.wn and gate.wp)) and not getattr(gate, "w" + row):
+                raise LayoutError(f"{self.name} {gate.name}: a tap on track {track} has no {row} gate to reach")
+            if lane is None:
+                continue
+            if lane not in self.lanes:
+                raise LayoutError(f"{self.name} {gate.name}: no Metal2 lane {lane!r}")
+            if (self.lanes[lane] - self.tracks[track]) * (1 if track == "high" else -1) < 0:
+                raise LayoutError(f"{self.name} {gate.name}: lane {lane} lies across the channel from track {track}")
 
     def place(self, slots, start=None, end=0.0):
         """Places the columns left to right, at the least pitch that the rules allow, with the
@@ -168,6 +223,14 @@ class Cell:
         for column in columns:
             if isinstance(column.slot, Gate):
                 self._check_gate(column.slot)
+            if isinstance(column.slot, Diff):
+                for lane in column.slot.lanes:
+                    if lane not in self.lanes:
+                        raise LayoutError(f"{self.name} {column.slot.name}: no Metal2 lane {lane!r}")
+                    if not column.slot.contact or self._lane_row(column.slot, lane) is None:
+                        raise LayoutError(f"{self.name} {column.slot.name}: no contact to drop a via to lane {lane}")
+                    if self._lane_net(column.slot, lane) in SUPPLIES.values():
+                        raise LayoutError(f"{self.name} {column.slot.name}: a supply takes no lane")
             if column.slot.name:
                 if column.slot.name in self.columns:
                     raise LayoutError(f"{self.name}: column {column.slot.name} is placed twice")
@@ -213,13 +276,11 @@ class Cell:
                         widths.append(getattr(columns[j].slot, "w" + row))
                 if column.slot.contact:
                     widths.append(contact_height)
-                elif len(set(widths)) > 1:
-                    raise LayoutError(f"{self.name} {column.slot.name}: uncontacted {row} diffusion between unequal widths")
                 column.heights[row] = max(widths)
 
         # x positions
         x = self.margin if start is None else max(self.margin, self.snap(start))
-        for column in columns:
+        for index, column in enumerate(columns):
             slot = column.slot
             if isinstance(slot, Break):
                 if not isinstance(previous, Column) or not isinstance(previous.slot, Diff):
@@ -231,13 +292,20 @@ class Cell:
                 continue
             if isinstance(slot, Diff):
                 half = r["Cnt.a"] / 2 if slot.contact else 0.0
-                if isinstance(previous, Column) and isinstance(previous.slot, Gate):
-                    centre = previous.right + self._gap(previous.slot, column) + half
+                if isinstance(previous, Column) and isinstance(previous.slot, Gate) and not slot.contact:
+                    following = columns[index + 1].slot if index + 1 < len(columns) else None
+                    if not isinstance(following, Gate):
+                        raise LayoutError(f"{self.name} {slot.name}: an uncontacted diffusion must lie between gates")
+                    centre = previous.right + self._half_gap(previous.slot, following)
+                elif isinstance(previous, Column) and isinstance(previous.slot, Gate):
+                    centre = max(previous.right + self._gap(previous.slot, column) + half,
+                                 previous.x + self._apart(previous.slot, slot))
                 elif isinstance(previous, Column) and isinstance(previous.slot, Diff):
                     raise LayoutError(f"{self.name} {slot.name}: two diffusion columns without a gate or break")
                 else:
                     centre = x + r["Cnt.c"] + half
                 column.x = self.snap(centre)
+                column.half_gap = round(column.x - previous.right, 3) if not slot.contact else 0.0
                 column.left = column.x - half - (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2)
                 column.right = column.x + half + (r["Cnt.c"] if slot.contact else r["Gat.b"] / 2) + slot.shift
                 if not slot.contact:
@@ -245,9 +313,10 @@ class Cell:
             else:
                 length = max(slot.ln, slot.lp)
                 if previous.slot.contact:
-                    left = previous.x + r["Cnt.a"] / 2 + self._gap(slot, previous)
+                    left = max(previous.x + r["Cnt.a"] / 2 + self._gap(slot, previous),
+                               previous.x + self._apart(previous.slot, slot) - length / 2)
                 else:
-                    left = previous.x + r["Gat.b"] / 2
+                    left = previous.x + previous.half_gap
                 column.left = self.snap(left)
                 column.right = round(column.left + length, 3)
                 column.x = round(column.left + length / 2, 3)
@@ -274,6 +343,93 @@ class Cell:
                 gap = max(gap, r["Gat.d"] + r["Cnt.c"])
         return gap
 
+    def _half_gap(self, first, second):
+        """Half the uncontacted diffusion between two gates of a series stack, wide enough for
+        their taps. Where a row's widths differ the diffusion steps down Act.c past the wider
+        gate, and the narrower gate keeps Gat.d from the step."""
+        r = self.rules
+        gap = max(r["Gat.b"], self._apart(first, second) - max(first.ln, first.lp) / 2 - max(second.ln, second.lp) / 2)
+        if any(getattr(first, "w" + row) != getattr(second, "w" + row) for row in "np"):
+            gap = max(gap, r["Act.c"] + r["Gat.d"])
+        return self.snap(gap / 2)
+
+    def _activ_end(self, columns, index, side, row):
+        """Where a gate's diffusion ends toward the neighbouring diffusion column on one side."""
+        r = self.rules
+        gate, diff = columns[index], columns[index + side]
+        if diff.slot.contact:
+            return diff.x
+        width = getattr(gate.slot, "w" + row)
+        other = getattr(columns[index + 2 * side].slot, "w" + row)
+        if width == other:
+            return diff.x
+        if width > other:
+            edge = gate.right if side > 0 else gate.left
+            return round(edge + side * r["Act.c"], 3)
+        return columns[index + 2 * side].x
+
+    def _lane_row(self, diff, lane):
+        """The row whose contact a via to the lane is dropped from."""
+        row = "n" if self.lanes[lane] < (self.n_edge + self.p_edge) / 2 else "p"
+        return row if getattr(diff, row) is not None else None
+
+    def _lane_net(self, diff, lane):
+        row = self._lane_row(diff, lane)
+        return getattr(diff, row) if row else None
+
+    def _tap_span(self, track, lane):
+        """Bottom and top of a tap's Metal1, from its contact to the via on its lane."""
+        r = self.rules
+        y = self.tracks[track]
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        low, high = y - cap, y + cap
+        if lane is not None:
+            low = min(low, self.lanes[lane] - self.via_cap)
+            high = max(high, self.lanes[lane] + self.via_cap)
+
+        # a tap alone meets M1.d, lengthened away from the channel
+        need = self.snap(r["M1.d"] / self.via_pad)
+        if high - low < need:
+            if track == "low":
+                low = high - need
+            else:
+                high = low + need
+        return round(low, 3), round(high, 3)
+
+    def _apart(self, left, right):
+        """Least distance between the centres of two neighbouring columns that the taps of a gate
+        among them need: Metal1 of a tap a space from a contact or another tap, its poly pad a
+        space from another gate, and vias of two nets on one lane a Metal2 space apart."""
+        r = self.rules
+        poly = r["Cnt.a"] / 2 + r["Cnt.d"]
+        if isinstance(left, Gate) and isinstance(right, Gate):
+            length = {id(g): max(g.ln, g.lp) for g in (left, right)}
+            need = r["Gat.b"] + length[id(left)] / 2 + length[id(right)] / 2
+            for one, other in ((left, right), (right, left)):
+                for track in one.taps:
+                    if other.poly_at(track):
+                        need = max(need, poly + r["Gat.b"] + length[id(other)] / 2)
+                    if track in other.taps:
+                        need = max(need, 2 * poly + r["Gat.b"])
+            for track, lane in left.taps.items():
+                low, high = self._tap_span(track, lane)
+                for other_track, other_lane in right.taps.items():
+                    other_low, other_high = self._tap_span(other_track, other_lane)
+                    if low < other_high + r["M1.b"] and other_low < high + r["M1.b"]:
+                        need = max(need, self.via_pad + r["M1.b"])
+                    if lane is not None and lane == other_lane and left.net_at(track) != right.net_at(other_track):
+                        need = max(need, 2 * self.via_reach + r["Mn.b"])
+            return need + (r["grid"] if left.taps or right.taps else 0.0)
+        gate, diff = (left, right) if isinstance(left, Gate) else (right, left)
+        if not gate.taps or not diff.contact:
+            return 0.0
+        metal = self.via_pad / 2 if diff.lanes else r["Cnt.a"] / 2
+        need = max(metal + r["M1.b"] + self.via_pad / 2, poly + r["Cnt.f"] + r["Cnt.a"] / 2)
+        for track, lane in gate.taps.items():
+            if lane in diff.lanes and self._lane_net(diff, lane) != gate.net_at(track):
+                need = max(need, 2 * self.via_reach + r["Mn.b"])
+        return need + r["grid"]
+
     def _rows(self, row, width):
         """Bottom and top of a diffusion of this width, aligned to the channel between the rows."""
         if row == "n":
@@ -285,18 +441,20 @@ class Cell:
         for index, column in enumerate(columns):
             slot = column.slot
             if isinstance(slot, Gate):
-                left_diff, right_diff = columns[index - 1], columns[index + 1]
                 for row in "np":
                     w, l = getattr(slot, "w" + row), getattr(slot, "l" + row)
                     if not w:
                         continue
                     y0, y1 = self._rows(row, w)
-                    self._draw("Activ", left_diff.x, y0, right_diff.x, y1)
+                    self._draw("Activ", self._activ_end(columns, index, -1, row), y0,
+                               self._activ_end(columns, index, 1, row), y1)
                     x0 = column.x - l / 2
                     self._draw("GatPoly", x0, y0 - r["Gat.c"], x0 + l, y1 + r["Gat.c"])
-                if slot.wn and slot.wp:
+                if slot.wn and slot.wp and not slot.split:
                     l = min(slot.ln, slot.lp)
                     self._draw("GatPoly", column.x - l / 2, self.n_edge, column.x + l / 2, self.p_edge)
+                for track, lane in slot.taps.items():
+                    self._tap(column, track, lane)
             elif isinstance(slot, Diff):
                 for row in "np":
                     net = getattr(slot, row)
@@ -306,6 +464,234 @@ class Cell:
                     right = column.right - (slot.shift if row == "n" else 0.0)
                     self._draw("Activ", column.left, y0, right, y1)
                     column.metal[row] = self._contacts(row, column.contact_x(row), y0, y1, net)
+                for lane in slot.lanes:
+                    self._drop(column, lane)
+
+    def _tap(self, column, track, lane):
+        """A poly contact on the gate column itself, with its Metal1 run to a via on the lane."""
+        r = self.rules
+        slot = column.slot
+        x, y = self.snap(column.x), self.tracks[track]
+        poly = r["Cnt.a"] / 2 + r["Cnt.d"]
+        if slot.split or not (slot.wn and slot.wp):
+            row = "n" if track == "low" else "p"
+            l = getattr(slot, "l" + row)
+            y0, y1 = (self.n_edge, y) if row == "n" else (y, self.p_edge)
+            self._draw("GatPoly", column.x - l / 2, y0, column.x + l / 2, y1)
+        self._draw("GatPoly", x - poly, y - poly, x + poly, y + poly)
+        self._draw("Cont", x - r["Cnt.a"] / 2, y - r["Cnt.a"] / 2, x + r["Cnt.a"] / 2, y + r["Cnt.a"] / 2)
+        low, high = self._tap_span(track, lane)
+        self._draw("Metal1", x - self.via_pad / 2, low, x + self.via_pad / 2, high)
+        if lane is not None:
+            self._via(slot.net_at(track), lane, x, slot.name)
+
+    def _drop(self, column, lane):
+        """A via to the lane on the Metal1 of a diffusion contact, run out to the lane if need be."""
+        r = self.rules
+        slot = column.slot
+        row = self._lane_row(slot, lane)
+        x = column.contact_x(row)
+        y = self.lanes[lane]
+        bottom, top = column.metal[row]
+        low, high = round(min(bottom, y - self.via_cap), 3), round(max(top, y + self.via_cap), 3)
+
+        # a contact of one row alone meets M1.d, lengthened toward its rail
+        need = self.snap(r["M1.d"] / r["Cnt.a"])
+        if high - low < need:
+            if row == "n":
+                low = round(high - need, 3)
+            else:
+                high = round(low + need, 3)
+        if low < self.outer["n"][0] or high > self.outer["p"][1]:
+            raise LayoutError(f"{self.name} {slot.name}: no room toward the rail for the via to lane {lane}")
+        self._draw("Metal1", x - r["Cnt.a"] / 2, low, x + r["Cnt.a"] / 2, high)
+        self._draw("Metal1", x - self.via_pad / 2, y - self.via_cap, x + self.via_pad / 2, y + self.via_cap)
+        column.metal[row] = (low, high)
+        self._via(getattr(slot, row), lane, x, slot.name)
+
+    def _via(self, net, lane, x, owner):
+        half = self.rules["V1.a"] / 2
+        y = self.lanes[lane]
+        self._draw("Via1", x - half, y - half, x + half, y + half)
+        self.terminals.append({"net": net, "lane": lane, "x": round(x, 3), "owner": owner, "routed": False})
+
+    def via(self, net, lane, x, owner):
+        """A Via1 on the lane with its Metal1 pad, for a wire or pin that joins the lane here."""
+        if lane not in self.lanes:
+            raise LayoutError(f"{self.name}: no Metal2 lane {lane!r}")
+        x = self.snap(x)
+        y = self.lanes[lane]
+        self._draw("Metal1", x - self.via_pad / 2, y - self.via_cap, x + self.via_pad / 2, y + self.via_cap)
+        self._via(net, lane, x, owner)
+        return x, y
+
+    def route(self, net, lane, owners=None):
+        """Metal2 along the lane from the first to the last via of the net on it, or of those of
+        the named columns. It keeps Mn.b from every other net's Metal2 on the lane and the Metal2
+        edge distance from the cell's sides, and is lengthened to Mn.d where it is short."""
+        r = self.rules
+        if self.width is None:
+            raise LayoutError(f"{self.name}: place the columns before the Metal2")
+        ends = [t for t in self.terminals if t["net"] == net and t["lane"] == lane
+                and (owners is None or t["owner"] in owners)]
+        if owners is not None:
+            missing = set(owners) - {t["owner"] for t in ends}
+            if missing:
+                raise LayoutError(f"{self.name}: {sorted(missing)} have no via of {net} on lane {lane}")
+        if len(ends) < 2:
+            raise LayoutError(f"{self.name}: {net} has {len(ends)} via on lane {lane}, too few to route")
+        x0 = min(t["x"] for t in ends) - self.via_reach
+        x1 = max(t["x"] for t in ends) + self.via_reach
+        short = r["Mn.d"] / r["Mn.a"] - (x1 - x0)
+        if short > 0:
+            grow = self.snap(short / 2)
+            x0, x1 = x0 - grow, x1 + grow
+        x0, x1 = round(x0, 3), round(x1, 3)
+        if x0 < self.metal2_edge - 1e-9 or x1 > self.width - self.metal2_edge + 1e-9:
+            raise LayoutError(f"{self.name}: Metal2 of {net} on lane {lane} from x = {x0} to {x1} um comes within "
+                              f"{self.metal2_edge} um of a side")
+        for other, (y0, y1) in [(s, (s["x0"], s["x1"])) for s in self.segments.get(lane, [])]:
+            if other["net"] != net and x0 < y1 + r["Mn.b"] - 1e-9 and y0 < x1 + r["Mn.b"] - 1e-9:
+                raise LayoutError(f"{self.name}: Metal2 of {net} on lane {lane} from x = {x0} to {x1} um comes within "
+                                  f"Mn.b of {other['net']}")
+        y = self.lanes[lane]
+        self._draw("Metal2", x0, y - r["Mn.a"] / 2, x1, y + r["Mn.a"] / 2)
+        self.segments.setdefault(lane, []).append({"net": net, "x0": x0, "x1": x1})
+        for t in ends:
+            t["routed"] = True
+
+    # poly beside the rails
+
+    def outer_band(self, row):
+        """Bottom and top of a poly route between a row's diffusion and the tie under its rail."""
+        r = self.rules
+        if row not in SUPPLIES:
+            raise LayoutError(f"{self.name}: no row {row!r}")
+        half_tie = r.row("tie_width") / 2
+        if row == "n":
+            low = self.snap(half_tie + r["Gat.d"])
+            return low, round(low + r["Gat.a"], 3)
+        grid = r["grid"]
+        high = round(math.floor(round((self.height - half_tie - r["Gat.d"]) / grid, 6)) * grid, 3)
+        return round(high - r["Gat.a"], 3), high
+
+    def _row_poly_end(self, gate, row):
+        """Where a gate's poly ends toward the row's rail."""
+        w = getattr(gate, "w" + row)
+        if row == "n":
+            return round(self.n_edge - w - self.rules["Gat.c"], 3)
+        return round(self.p_edge + w + self.rules["Gat.c"], 3)
+
+    def poly_route(self, net, row, gates, reach=None):
+        """Joins gates of one net in a row on poly run between the row's diffusion and the tie
+        under its rail, with each gate's poly carried out to it. With `reach` the route runs on to
+        a contact at that x, its Metal1 a wide-metal space from the rail, and the Metal1 box of
+        the contact is returned. Every other gate and diffusion that the route passes must end
+        far enough from the rail to clear it."""
+        r = self.rules
+        y0, y1 = self.outer_band(row)
+        if not gates:
+            raise LayoutError(f"{self.name}: a poly route of {net} needs a gate")
+        track = "low" if row == "n" else "high"
+        ends = []
+        for name in gates:
+            column = self.columns.get(name)
+            if column is None or not isinstance(column.slot, Gate):
+                raise LayoutError(f"{self.name}: {name} is not a gate")
+            if not getattr(column.slot, "w" + row) or column.slot.net_at(track) != net:
+                raise LayoutError(f"{self.name} {name}: no {row} gate of {net} to route")
+            ends.append(column)
+        length = {id(c): getattr(c.slot, "l" + row) for c in ends}
+        x0 = min(c.x - length[id(c)] / 2 for c in ends)
+        x1 = max(c.x + length[id(c)] / 2 for c in ends)
+
+        # contact for a pin, its Metal1 M1.e from the rail and its poly pad joined to the route
+        contact = None
+        if reach is not None:
+            reach = self.snap(reach)
+            half = r["Cnt.a"] / 2
+            pad = half + r["Cnt.d"]
+            if row == "n":
+                bottom = round(self.rail_inner["n"] + r["M1.e"] + r["M1.c1"], 3)
+                contact = (bottom, round(bottom + r["Cnt.a"], 3))
+                poly = (y0, round(contact[1] + r["Cnt.d"], 3))
+            else:
+                top = round(self.rail_inner["p"] - r["M1.e"] - r["M1.c1"], 3)
+                contact = (round(top - r["Cnt.a"], 3), top)
+                poly = (round(contact[0] - r["Cnt.d"], 3), y1)
+            x0, x1 = min(x0, reach - pad), max(x1, reach + pad)
+
+        lo, hi = round(x0, 3), round(x1, 3)
+        for column in self.placed:
+            slot = column.slot
+            if any(column is c for c in ends):
+                continue
+            if isinstance(slot, Gate) and getattr(slot, "w" + row):
+                if not (column.left < hi + r["Gat.b"] and column.right > lo - r["Gat.b"]):
+                    continue
+                end = self._row_poly_end(slot, row)
+                space = end - y1 if row == "n" else y0 - end
+                if round(space, 3) < r["Gat.b"]:
+                    raise LayoutError(f"{self.name}: the poly route of {net} passes {round(space, 3)} um from the "
+                                      f"poly of {slot.name}, under Gat.b {r['Gat.b']} um")
+            elif isinstance(slot, Diff) and row in column.heights:
+                if not (column.left < hi + r["Gat.d"] and column.right > lo - r["Gat.d"]):
+                    continue
+                edge = self.n_edge - column.heights[row] if row == "n" else self.p_edge + column.heights[row]
+                space = edge - y1 if row == "n" else y0 - edge
+                if round(space, 3) < r["Gat.d"]:
+                    raise LayoutError(f"{self.name}: the poly route of {net} passes {round(space, 3)} um from the "
+                                      f"diffusion of {slot.name}, under Gat.d {r['Gat.d']} um")
+        if contact is not None:
+            # the pad reaches toward the channel, so it keeps its spaces from every column nearby
+            for column in self.placed:
+                if isinstance(column.slot, Diff) and row in column.heights:
+                    need, kind = max(r["Gat.d"], r["Cnt.e"] - r["Cnt.d"]), "diffusion"
+                elif isinstance(column.slot, Gate) and getattr(column.slot, "w" + row):
+                    need, kind = r["Gat.b"], "poly"
+                else:
+                    continue
+                space = max(column.left - (reach + pad), (reach - pad) - column.right)
+                if round(space, 3) < need:
+                    raise LayoutError(f"{self.name}: the pin contact of {net} at x = {reach} is {round(space, 3)} um "
+                                      f"from the {kind} of {column.slot.name}, under {need} um")
+        for other, a, b in self.poly_routes[row]:
+            if a < hi + r["Gat.b"] and lo < b + r["Gat.b"]:
+                raise LayoutError(f"{self.name}: the poly route of {net} comes within Gat.b of that of {other}")
+        self.poly_routes[row].append((net, lo, hi))
+
+        self._draw("GatPoly", lo, y0, hi, y1)
+        for c in ends:
+            l = length[id(c)]
+            inner = self.n_edge - c.slot.wn if row == "n" else self.p_edge + c.slot.wp
+            self._draw("GatPoly", c.x - l / 2, y0 if row == "n" else inner, c.x + l / 2, inner if row == "n" else y1)
+        if contact is None:
+            return None
+        self._draw("GatPoly", reach - pad, poly[0], reach + pad, poly[1])
+        self._draw("Cont", reach - half, contact[0], reach + half, contact[1])
+        box = (reach - half, round(contact[0] - r["M1.c1"], 3), reach + half, round(contact[1] + r["M1.c1"], 3))
+        self._draw("Metal1", *box)
+        return box
+
+    def bar(self, first, second, track):
+        """A poly bar on the track joining two gates of one net, clear of every gate between."""
+        r = self.rules
+        poly = r["Cnt.a"] / 2 + r["Cnt.d"]
+        ends = [self.columns.get(name) for name in (first, second)]
+        if any(c is None or not isinstance(c.slot, Gate) for c in ends):
+            raise LayoutError(f"{self.name}: {first} and {second} are not both gates")
+        nets = {c.slot.net_at(track) for c in ends}
+        if len(nets) != 1:
+            raise LayoutError(f"{self.name}: gates {first} and {second} carry {sorted(nets)} on track {track}")
+        left = min(c.left for c in ends)
+        right = max(c.right for c in ends)
+        for column in self.placed:
+            slot = column.slot
+            if isinstance(slot, Gate) and all(column is not c for c in ends) and slot.poly_at(track) \
+                    and round(column.left - right, 3) < r["Gat.b"] and round(left - column.right, 3) < r["Gat.b"]:
+                raise LayoutError(f"{self.name}: the poly bar of {nets.pop()} on track {track} reaches gate {slot.name}")
+        y = self.tracks[track]
+        self._draw("GatPoly", left, y - poly, right, y + poly)
 
     def _contacts(self, row, x, y0, y1, net):
         r = self.rules
@@ -457,7 +843,7 @@ class Cell:
         x = self.snap(x)
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
         half = r["Cnt.a"] / 2
-        nets = {self.columns[g].slot.net for g in gates}
+        nets = {self.columns[g].slot.net_at(track) for g in gates}
         if len(nets) != 1:
             raise LayoutError(f"{self.name}: gates {gates} carry {sorted(nets)}")
         net = nets.pop()
@@ -465,7 +851,7 @@ class Cell:
         right = max([x + pad] + [self.columns[g].right for g in gates])
         for column in self.placed:
             slot = column.slot
-            if isinstance(slot, Gate) and slot.net != net \
+            if isinstance(slot, Gate) and slot.net_at(track) != net and slot.poly_at(track) \
                     and round(column.left - right, 3) < r["Gat.b"] and round(left - column.right, 3) < r["Gat.b"]:
                 raise LayoutError(f"{self.name}: the poly bar of {net} on track {track} reaches gate {slot.name} ({slot.net})")
         self._draw("GatPoly", left, y - pad, right, y + pad)
@@ -556,6 +942,23 @@ class Cell:
             shapes.insert(region)
         self._check_areas()
         self._check_signal_metal()
+        self._check_routes()
+
+    def _check_routes(self):
+        for t in self.terminals:
+            if not t["routed"]:
+                raise LayoutError(f"{self.name}: the via of {t['net']} at {t['owner']} on lane {t['lane']} has no Metal2")
+        d = self.rules.dbu
+        metal = self._region("Metal2")
+        if metal.is_empty():
+            return
+        if self.width is None:
+            raise LayoutError(f"{self.name}: Metal2 is drawn in a cell without columns, so its sides are unknown")
+        inside = db.Region(db.Box(d(self.metal2_edge), d(-1.0), d(round(self.width - self.metal2_edge, 3)), d(self.height + 1.0)))
+        outside = metal - inside
+        if not outside.is_empty():
+            raise LayoutError(f"{self.name}: Metal2 at {self._place_of(outside.bbox())} comes within "
+                              f"{self.metal2_edge} um of a side")
 
     def _region(self, layer):
         return db.Region(self.top.shapes(self.layout.layer(*self.rules.layer(layer)))).merged()

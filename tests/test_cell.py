@@ -334,3 +334,141 @@ def test_reach_back_contact_keeps_m1_b_from_the_next_strap(width):
     if width == 0.30:
         assert space == RULES["M1.b"]
     assert region(cell, "Metal1").merged().space_check(nm(RULES["M1.b"])).is_empty()
+
+
+# poly routes beside the rails
+
+def rules_with(**values):
+    rules = Rules()
+    rules.values.update({name.replace("_", "."): value for name, value in values.items()})
+    return rules
+
+
+def routed_pair(width=0.15, row="n", rules=RULES, order=("g", "h")):
+    """Two gates of A around a gate of B that is `width` wide in the routed row."""
+    wn, wp = (width, 0.15) if row == "n" else (0.15, width)
+    cell = Cell("isf_test_1", rules)
+    cell.place([Diff("a", n="X", p="X"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("b", n="VSS", p="VDD"),
+                Gate("m", "B", wn, 0.13, wp, 0.13), Diff("c", n="Y", p="Y"),
+                Gate("h", "A", 0.15, 0.13, 0.15, 0.13), Diff("d", n="VSS", p="VDD")], start=1.0)
+    cell.poly_route("A", row, list(order))
+    return cell
+
+
+def test_poly_route_lies_a_poly_space_off_the_tie():
+    cell = Cell("isf_test_1", RULES)
+    half_tie = RULES.row("tie_width") / 2
+    assert cell.outer_band("n") == pytest.approx((half_tie + RULES["Gat.d"], half_tie + RULES["Gat.d"] + RULES["Gat.a"]))
+    top = RULES.row("row_height") - half_tie - RULES["Gat.d"]
+    assert cell.outer_band("p") == pytest.approx((top - RULES["Gat.a"], top))
+    with pytest.raises(LayoutError, match="no row"):
+        cell.outer_band("x")
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_poly_route_joins_its_gates_clear_of_activ(row):
+    cell = routed_pair(row=row)
+    poly = region(cell, "GatPoly").merged()
+    activ = region(cell, "Activ").merged()
+    y0, y1 = cell.outer_band(row)
+    joined = [p for p in poly.each() if p.bbox().contains(db.Point(nm(cell.x("g")), nm(y0)))]
+    assert len(joined) == 1
+    assert joined[0].bbox().left == nm(cell.columns["g"].left) and joined[0].bbox().right == nm(cell.columns["h"].right)
+    assert poly.space_check(nm(RULES["Gat.b"])).is_empty()
+
+    # the route and the gates carried out to it, beyond every gate's end cap
+    reach = 0.15 + RULES["Gat.c"]
+    outside = db.Box(0, nm(y0), nm(cell.width), nm(cell.n_edge - reach)) if row == "n" else \
+        db.Box(0, nm(cell.p_edge + reach), nm(cell.width), nm(y1))
+    assert (poly & db.Region(outside)).separation_check(activ, nm(RULES["Gat.d"])).is_empty()
+
+
+# whichever order the gates are named in, the route is the same
+def test_poly_route_is_the_same_in_either_order():
+    first, second = routed_pair(order=("g", "h")), routed_pair(order=("h", "g"))
+    assert (region(first, "GatPoly") ^ region(second, "GatPoly")).is_empty()
+
+
+# n row: band top 0.35, a passed gate ends at n_edge - w - Gat.c = 1.04 - w, so w <= 0.51.
+# p row: band bottom 3.43, a passed gate ends at p_edge + w + Gat.c = 2.36 + w, so w <= 0.89.
+@pytest.mark.parametrize("row, limit", [("n", 0.51), ("p", 0.89)])
+def test_poly_route_just_past_a_gate_of_another_net_fails(row, limit):
+    cell = routed_pair(limit, row)
+    assert region(cell, "GatPoly").space_check(nm(RULES["Gat.b"])).is_empty()
+    with pytest.raises(LayoutError, match="poly of m, under Gat.b"):
+        routed_pair(round(limit + GRID, 3), row)
+
+
+# Gat.b and Gat.c keep the route clear of every diffusion under the kit's rules. Without the end
+# cap and with Gat.d at 0.105 um the band top is 0.385 and a diffusion w wide ends at 1.22 - w, so
+# w <= 0.73.
+def test_poly_route_just_past_a_diffusion_fails():
+    rules = rules_with(Gat_c=0.0, Gat_b=0.05, Gat_d=0.105)
+    assert Cell("isf_test_1", rules).outer_band("n")[1] == pytest.approx(0.385)
+    routed_pair(0.73, "n", rules)
+    with pytest.raises(LayoutError, match="diffusion of b, under Gat.d"):
+        routed_pair(0.735, "n", rules)
+
+
+@pytest.mark.parametrize("gates, match", [
+    ([], "needs a gate"),
+    (["nowhere"], "not a gate"),
+    (["b"], "not a gate"),
+    (["m"], "no n gate of A"),
+])
+def test_wrong_poly_route_fails(gates, match):
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("a", n="X", p="X"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("b", n="VSS", p="VDD"),
+                Gate("m", "B", 0.15, 0.13, 0.15, 0.13), Diff("c", n="Y", p="Y")], start=1.0)
+    with pytest.raises(LayoutError, match=match):
+        cell.poly_route("A", "n", gates)
+
+
+def test_poly_route_of_a_split_gate_takes_its_own_row():
+    cell = Cell("isf_test_1", RULES)
+    cell.place([Diff("a", n="X", p="X"), Gate("g", "GATE", 0.15, 0.13, 0.15, 0.13, pnet="ckb"),
+                Diff("b", n="Y", p="Y")], start=1.0)
+    cell.poly_route("GATE", "n", ["g"])
+    cell.poly_route("ckb", "p", ["g"])
+    with pytest.raises(LayoutError, match="no n gate of ckb"):
+        cell.poly_route("ckb", "n", ["g"])
+
+
+def test_second_poly_route_in_a_row_fails():
+    cell = routed_pair()
+    with pytest.raises(LayoutError, match="within Gat.b of that of A"):
+        cell.poly_route("B", "n", ["m"])
+
+
+def pin_route(start, row="n", rules=RULES):
+    cell = Cell("isf_test_1", rules)
+    cell.place([Diff("a", n="X", p="X"), Gate("g", "A", 0.15, 0.13, 0.15, 0.13), Diff("b", n="VSS", p="VDD")],
+               start=start)
+    return cell, cell.poly_route("A", row, ["g"], reach=0.4)
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_pin_contact_keeps_m1_e_from_the_rail(row):
+    cell, box = pin_route(1.0, row)
+    if row == "n":
+        assert box[1] == pytest.approx(cell.rail_inner["n"] + RULES["M1.e"])
+    else:
+        assert box[3] == pytest.approx(cell.rail_inner["p"] - RULES["M1.e"])
+    poly = region(cell, "GatPoly").merged()
+    assert poly.space_check(nm(RULES["Gat.b"])).is_empty()
+    assert poly.interacting(db.Region(db.Box(nm(0.4), nm(box[1]), nm(0.41), nm(box[3])))).count() == 1
+
+
+# The pad, Cnt.a / 2 + Cnt.d either side of x = 0.4, keeps from the first diffusion, whose edge
+# lies at `start`, the greater of Gat.d and what Cnt.e leaves past the pad. The kit has the two
+# equal, so Cnt.e is raised to make it the greater.
+@pytest.mark.parametrize("rules, binding", [(rules_with(Gat_d=0.1), 0.1), (rules_with(Cnt_e=0.2), 0.13)],
+                         ids=["gat_d", "cnt_e"])
+def test_pin_contact_just_past_a_diffusion_fails(rules, binding):
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    assert max(rules["Gat.d"], rules["Cnt.e"] - rules["Cnt.d"]) == pytest.approx(binding)
+    limit = round(0.4 + pad + binding, 3)
+    cell, _ = pin_route(limit, rules=rules)
+    assert cell.columns["a"].left == pytest.approx(limit)
+    with pytest.raises(LayoutError, match="pin contact of A at x = 0.4 is .* from the diffusion of a"):
+        pin_route(round(limit - GRID, 3), rules=rules)

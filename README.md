@@ -11,19 +11,20 @@ sg13_lv_nmos and sg13_lv_pmos are used.
 | isf_dly200_1 | hold-fix delay, 200 ps class | A X | drawn |
 | isf_dly400_1 | hold-fix delay, 400 ps class | A X | drawn |
 | isf_setfilt_1 | transient filter delay, Schmitt trigger | A X | drawn |
-| isf_dlhq_rh_1 | hardened D latch, transparent while GATE is high | D GATE Q | planned |
+| isf_dlhq_rh_1 | hardened D latch, transparent while GATE is high | D GATE Q | drawn |
 
 The layouts are drawn by Python scripts on klayout.db (layout/), which read every dimension from
 one table of the kit's rule values (layout/sg13g2_rules.toml). The LEF abstracts in lef/ are
 written from the drawn layouts and committed. The sizing of the delay cells is recorded in
-doc/delay_study.rst, that of the transient filter in doc/filter_study.rst, and the reviews of the
-design in doc/design_review.rst.
+doc/delay_study.rst, that of the transient filter in doc/filter_study.rst, that of the hardened
+latch in doc/latch_study.rst, and the reviews of the design in doc/design_review.rst.
 
 The benches in benches/ measure the cells on their extracted netlists, as signoff runs them, or
 standalone:
 
     python3 benches/delay.py --cell isf_dly200_1 --netlist build/extracted/isf_dly200_1.spice --corner typ_1p20V_25C
     python3 benches/setfilt.py --netlist build/extracted/isf_setfilt_1.spice --corner fast_1p32V_m40C
+    python3 benches/latch.py --cell isf_dlhq_rh_1 --netlist build/extracted/isf_dlhq_rh_1.spice --corner slow_1p08V_125C
 
 ## Use
 
