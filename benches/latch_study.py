@@ -148,6 +148,11 @@ for ln, lp in ((0.6, 0.3), (0.45, 0.25), (0.4, 0.2), (0.3, 0.2), (0.3, 0.15)):
         if (ln, lp, wp) != (0.6, 0.3, 0.6):
             CANDIDATES[f"L{ln:g}-{lp:g}-{wp:g}"] = {**CHOSEN, **weak(ln, lp), **group(R_P, wp, 0.13)}
 
+# I3 unbalanced: a short pmos sets the rejected positive pulse, a long nmos lets R restore 1
+for lp, wn in ((0.13, 0.15), (0.13, 0.3), (0.15, 0.15), (0.15, 0.3), (0.18, 0.15), (0.18, 0.3),
+               (0.13, 0.45), (0.13, 0.6), (0.14, 0.3), (0.14, 0.45)):
+    CANDIDATES[f"M{lp:g}-{wn:g}"] = {**CHOSEN, **weak(0.6, lp), **group(R_P, 0.6, 0.13), **group(R_N, wn, 0.13)}
+
 
 def instances(text):
     return re.findall(r"^(X\w+) ", text, flags=re.M)

@@ -37,7 +37,7 @@ XN3P d3 D VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XTG2N int6 GATE d3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XTG2P int6 ckb3 d3 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XI3N int3 int6 VSS VSS sg13_lv_nmos w=0.15u l=0.6u ng=1 m=1
-XI3P int3 int6 VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
+XI3P int3 int6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XI6N k3n int3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XI6NC int6 ckb3 k3n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XI6P k3p int3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
@@ -57,9 +57,9 @@ XC1P c1p int2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XC2P c2p int5 c1p VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XCCP qi GATE c2p VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 * R, from parts 1 and 2 to int3
-XR1N r1n int1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XR2N r2n int4 r1n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XRCN int3 ckbc r2n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XR1N r1n int1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XR2N r2n int4 r1n VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XRCN int3 ckbc r2n VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 XR1P r1p int1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XR2P r2p int4 r1p VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XRCP int3 GATE r2p VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -63,7 +63,7 @@ MACRO isf_dlhq_rh_1
       RECT 4.005 0.22 4.165 1.2 ;
       RECT 6.045 0.22 6.205 1.2 ;
       RECT 8.745 0.22 8.905 1.2 ;
-      RECT 10.02 0.22 10.18 1.2 ;
+      RECT 10.02 0.22 10.18 1.125 ;
       RECT 13.04 0.22 13.2 1.2 ;
       RECT 13.55 0.22 13.71 1.125 ;
       RECT 15.78 0.22 15.94 1.2 ;
@@ -84,6 +84,7 @@ MACRO isf_dlhq_rh_1
       RECT 25.775 0.635 25.935 0.905 ;
       RECT 5.28 0.785 5.44 3.025 ;
       RECT 12.275 0.785 12.435 2.46 ;
+      RECT 11.765 0.865 11.925 2.615 ;
       RECT 15.27 0.865 15.43 1.38 ;
       RECT 0.625 0.905 0.835 1.195 ;
       RECT 3.12 0.905 3.33 1.59 ;
@@ -96,7 +97,6 @@ MACRO isf_dlhq_rh_1
       RECT 4.77 0.94 4.93 2.46 ;
       RECT 6.615 0.94 6.775 2.46 ;
       RECT 7.49 0.94 7.65 3.025 ;
-      RECT 11.765 0.94 11.925 2.615 ;
       RECT 17.66 0.94 17.82 2.46 ;
       RECT 19.51 0.94 19.67 3.56 ;
       RECT 21.38 0.94 21.54 1.38 ;

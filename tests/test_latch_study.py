@@ -13,7 +13,7 @@ import latch_study  # noqa: E402
 
 VDD = 1.2
 SCHEMATIC = latch_study.SCHEMATIC.read_text()
-CHOSEN = "J0.56-0.9"
+CHOSEN = "M0.13-0.45"
 
 
 def schematic_sizes(text):
