@@ -25,7 +25,8 @@ First review of the plan
      - An input inverter for each part (N1, N2, N3), so D reaches gates only. Every net with a
        drain in the cell is struck, and strikes at the drivers of D and GATE are reported as
        pin_upsets.
-     - not covered yet (the latch is not built)
+     - Input inverters: cells/isf_dlhq_rh_1.spice, where D and GATE reach gates only, held to
+       the layout by LVS in ``signoff run``. Strikes: not covered yet (no strike bench).
    * - R2
      - The filter and delay cells inverted: five or three inversions from A to X.
      - high
@@ -48,7 +49,13 @@ First review of the plan
      - Input inverters put the fight on VDD. The bench counts VDD and the input pins over a
        fixed 4 ns window with no leakage subtracted, and the row is tightened between the clean
        and faulted figures.
-     - not covered yet (the latch is not built)
+     - benches/latch.py counts VDD, D and GATE over the 4 ns window (tests in
+       tests/test_latch_bench.py and the capacitor cross-check in tests/test_latch_crosscheck.py).
+       In the CI run of commit 450dc72 the fault raised transparent_energy_fj from 33.86 to
+       107.1 fJ, but the clean cell already misses the row (25 fJ), so signoff can't count the
+       fault as caught (isf:faults:latch_unclocked_keeper in signoff/pending). A locked row
+       can't be tightened in the project's configuration, because signoff refuses a second
+       [[spec]] of the same name.
    * - R5
      - The GATE minimum pulse width failed whichever way it was measured.
      - high
@@ -72,7 +79,10 @@ First review of the plan
        tests/test_setfilt_bench.py, both orders), and tests/faults/setfilt_schmitt_bypass.patch
        removes only the feedback pair of S. In the ``signoff run`` of 2026-12-19 the bypass
        turned spec:setfilt_reject from 218.8 ps to 195.3 ps at the fast corner, so the fault is
-       caught without tightening the row. Latch: not covered yet.
+       caught without tightening the row. Latch: benches/latch.py takes the smaller polarity
+       too (tests in both orders), and in the CI run of commit 450dc72
+       tests/faults/latch_schmitt_bypass.patch turned spec:latch_reject from 220.8 ps to 174.3 ps
+       at the fast corner, so that fault is caught as well.
    * - R8
      - A part-3 upset reappeared on Q at the next rise of GATE, for 370 to 660 ps.
      - medium
@@ -96,7 +106,8 @@ First review of the plan
      - latch_reject at the fast corner and latch_dq at the slow corner could not both hold.
      - high
      - latch_dq and latchr_dq at most 2000 ps.
-     - not covered yet (the latch is not built)
+     - The chosen latch rejects 220.8 ps at the fast corner and takes 1518.75 ps from D to Q at
+       the slow corner (CI run of commit 450dc72, doc/latch_study.rst).
    * - R12
      - pdly_first could not be met, because a mux alone takes 170 to 270 ps.
      - medium
@@ -143,7 +154,18 @@ the latch's Liberty and the second with its strike bench until they are built.
        part 3 back to the value that parts 1 and 2 hold, so a flipped part 3 is restored while
        the latch holds. The strike bench judges Q through the next GATE rise and publishes
        restore_ps, the time R needs. The minimum-delay Liberty is not built.
-     - not built yet (isf:spec:latch_upsets in signoff/pending)
+     - R is built (cells/isf_dlhq_rh_1.spice) and run on the extracted latch below. The strike
+       bench is not built yet (isf:spec:latch_upsets in signoff/pending).
+
+Both cases were run on the extracted latch at the fast corner by ``python3
+benches/latch_review.py`` on 2026-12-20, on the netlist that ``signoff extract`` wrote for
+commit 450dc72. D changing 100 ps before GATE falls (50% to 50%, either sense) was not taken by
+any part: int2, int5, int3, qi and Q all held the old value 0.5 ns and 5 ns after the edge. A
+strike of 1000 fC on int3 in hold, pulling it away from its value, with GATE rising 3 ns later
+and D equal to the stored value, moved Q by at most 0.3% of the supply with R, for either stored
+value and either shape. The same netlist without R (its six devices and their capacitors taken
+out of a scratch copy) left part 3 flipped when GATE rose, and Q moved by 99.9% of the supply
+with 0 stored and by 0.8% with 1 stored.
 
 Review of the filter's rejection mechanism
 ------------------------------------------
@@ -181,7 +203,9 @@ that family was drawn. The plan was kept. Findings and what was done:
      - high
      - The F family was dropped. The filter's I3 is n 0.15/1.7 and p 0.15/0.55 um. R is sized
        against the latch's own I3 when the latch is built.
-     - not covered yet (the latch is not built)
+     - The latch study forces part 3 wrong in hold and releases it (rst_ps in
+       doc/latch_study.rst). The chosen latch, I3 n 0.15/0.6 and p 0.15/0.13 um against R n 0.45
+       and p 0.6 um, restores part 3 within 420 ps at every corner on its extracted netlist.
    * - F3
      - A smaller load shortens the rejected width. F2 fell from 218.8 ps at 5 fF to 208.3 ps at
        1 fF (fast).
