@@ -360,11 +360,13 @@ and qi carry 19.7 fF.
 
 The latch's structure sets that wiring. The C-element needs int2 from part 1 and int5 from part 2,
 R needs int1 and int4, and S joins int3 from part 3 and R to qi at the C-element, so in one row
-some of these nets always cross a whole part. Besides the first layout (57 sites, 41.1 and
-16.4 fJ) five other placements were drawn and extracted on J0.56-0.9 while the layout was
-worked, in scratch copies that are not in the repository. None drew less than the kept one
-(33.80 fJ on J0.56-0.9). The best for GATE edges drew 8.77 fJ per GATE edge but 34.10 fJ per D
-edge and 1084 ps of dq_ps, and was not kept.
+some of these nets always cross a whole part. Besides the kept layout, six placements were drawn
+and extracted on J0.56-0.9 while the layout was worked, in scratch copies that are not in the
+repository. The first (57 sites, every long net on Metal2) drew 41.1 fJ per D edge and 16.4 fJ
+per GATE edge. None drew less per D edge than the kept one (33.80 fJ on J0.56-0.9). The best
+for GATE edges drew 8.77 fJ per GATE edge but 34.10 fJ per D edge and 1084 ps of dq_ps, and was
+not kept. A scratch copy of the kept layout with R and the C-element swapped drew 34.23 and
+10.22 fJ on the chosen sizes.
 
 Kit comparison
 --------------
