@@ -18,6 +18,23 @@ class FilterSizes:
     output: Stage
 
 
+def feedback_pair(cell, gate, middle):
+    """The Schmitt trigger's feedback pair in a diffusion of its own, with sn and sp run beside the
+    rails to the middle column of the input stacks. Its p contact is shifted right so that the VDD
+    and VSS straps pass each other."""
+    r = cell.rules
+    cell.place([
+        Break(),
+        Diff("feedback_inner", n="sn", p="sp"),
+        gate,
+        Diff("feedback_outer", n="VDD", p="VSS", shift=r["Cnt.a"] + r["M1.b"]),
+    ])
+    cell.rail_strap("feedback_outer", "n")
+    cell.rail_strap("feedback_outer", "p")
+    cell.outer_wire("n", middle, "feedback_inner")
+    cell.outer_wire("p", middle, "feedback_inner")
+
+
 def filter_cell(name, sizes, input_pin="A", output_pin="X"):
     for label in ("input", "weak", "stack", "feedback", "output"):
         if getattr(sizes, label).stack != 1:
@@ -55,18 +72,7 @@ def filter_cell(name, sizes, input_pin="A", output_pin="X"):
     cell.lengthen("stack_middle", "n")
     cell.lengthen("stack_middle", "p")
 
-    # feedback pair in a diffusion of its own, with sn and sp run beside the rails. Its p contact
-    # is shifted right so that the VDD and VSS straps pass each other.
-    cell.place([
-        Break(),
-        Diff("feedback_inner", n="sn", p="sp"),
-        inverter("feedback", "qi", sizes.feedback),
-        Diff("feedback_outer", n="VDD", p="VSS", shift=r["Cnt.a"] + r["M1.b"]),
-    ])
-    cell.rail_strap("feedback_outer", "n")
-    cell.rail_strap("feedback_outer", "p")
-    cell.outer_wire("n", "stack_middle", "feedback_inner")
-    cell.outer_wire("p", "stack_middle", "feedback_inner")
+    feedback_pair(cell, inverter("feedback", "qi", sizes.feedback), "stack_middle")
 
     # output inverter, with room on its right for pin X
     cell.place([

@@ -1,4 +1,5 @@
 from layout.cell import Break, Cell, Diff, Gate, LayoutError
+from layout.filter import feedback_pair
 
 PINS = {"D": "input", "GATE": "input", "Q": "output"}
 
@@ -140,17 +141,7 @@ def build(sizes=SIZES, name="isf_dlhq_rh_1"):
     cell.lengthen("s_middle", "n")
     cell.lengthen("s_middle", "p")
 
-    # feedback pair, its sources strapped to the rails across the other row, past each other
-    cell.place([
-        Break(),
-        Diff("feedback_inner", n="sn", p="sp"),
-        gate("feedback", ("XSFN", "XSFP"), "qi"),
-        Diff("feedback_outer", n="VDD", p="VSS", shift=r["Cnt.a"] + r["M1.b"]),
-    ])
-    cell.rail_strap("feedback_outer", "n")
-    cell.rail_strap("feedback_outer", "p")
-    cell.outer_wire("n", "s_middle", "feedback_inner")
-    cell.outer_wire("p", "s_middle", "feedback_inner")
+    feedback_pair(cell, gate("feedback", ("XSFN", "XSFP"), "qi"), "s_middle")
 
     cell.place([
         Break(),
