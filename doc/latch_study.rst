@@ -78,6 +78,10 @@ hit_%  1000 fC on int3 in hold, of the (5 ps, 50 ps) and the (20 ps, 200 ps) sha
 The bypass columns brise and bfall are the widest rejected pulses at the fast corner with the
 feedback pair of S left out, the change of the planted fault latch_schmitt_bypass.
 
+On stand-ins in tests/test_latch_review_crosscheck.py the restore time of an RC node of 1 ns
+comes out at RC ln 2 within 2%, and the charge that ngspice integrates from the strike source at
+I0 (tf - tr) within 1%, for both shapes and both directions.
+
 Method
 ------
 
