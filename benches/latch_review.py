@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import delay
+import latch
 from delay import BenchError, number
 
 BENCH = Path(__file__).resolve().parent
@@ -18,7 +19,7 @@ STRIKE_TEMPLATE = BENCH / "latch_strike.sp.tmpl"
 FOLDER = ROOT / "build" / "review" / "latch"
 CELL = "isf_dlhq_rh_1"
 
-RAMP = delay.SLEW / 0.6
+RAMP = latch.RAMP
 CLOSE = 3e-9
 LEAD = 100e-12
 SOON = 0.5e-9
@@ -65,19 +66,17 @@ def decayed_after(rise, fall, fraction=DECAYED):
 
 def without_nets(text, nets):
     """The netlist without every device and capacitor that touches one of the nets."""
-    kept, dropped = [], 0
+    kept, devices = [], 0
     for line in text.splitlines(keepends=True):
         words = line.split()
-        if words and words[0][0] in "XxCcMm" and not words[0].startswith("."):
-            terminals = words[1:5] if words[0][0] in "XxMm" else words[1:3]
-            if any(word in nets for word in terminals):
-                dropped += 1
+        if words and words[0][0] in "XxCcMm":
+            device = words[0][0] in "XxMm"
+            if any(word in nets for word in (words[1:5] if device else words[1:3])):
+                devices += device
                 continue
         kept.append(line)
-    devices = [line for line in text.splitlines() if line.split()[:1] and line.split()[0][0] in "XxMm"]
-    gone = [line for line in devices if any(word in nets for word in line.split()[1:5])]
-    if len(gone) != 6:
-        raise BenchError(f"R should be six devices on {', '.join(nets)}, found {len(gone)}")
+    if devices != 6:
+        raise BenchError(f"R should be six devices on {', '.join(nets)}, found {devices}")
     return "".join(kept)
 
 
@@ -101,22 +100,18 @@ def level(value, vdd):
 def race(cell, netlist, folder, vdd, temp, header, sense):
     """Parts 1 to 3, qi and Q soon and long after GATE falls, D having changed LEAD earlier."""
     old, new = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
-    edge = CLOSE + RAMP / 2 - LEAD - RAMP / 2
+    # D's 50% point LEAD ahead of GATE's, both ramps of the same slope
+    edge = CLOSE - LEAD
     values = {
         "sense": "rising" if sense == "rise" else "falling",
         "lead": number(LEAD),
-        "header": str(header),
-        "netlist": str(netlist),
-        "cell": cell,
-        "temp": number(temp),
-        "vdd": number(vdd),
+        **latch.deck_values(cell, netlist, header, vdd, temp),
         "close": number(CLOSE),
         "closed": number(CLOSE + RAMP),
         "old": number(old),
         "new": number(new),
         "d_start": number(edge),
         "d_end": number(edge + RAMP),
-        "load": number(delay.LOAD),
         "soon": number(CLOSE + SOON),
         "late": number(CLOSE + LATE),
         "stop": number(CLOSE + LATE + 0.1e-9),
@@ -144,11 +139,7 @@ def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_
     values = {
         "charge": number(CHARGE),
         "stored": str(stored),
-        "header": str(header),
-        "netlist": str(netlist),
-        "cell": cell,
-        "temp": number(temp),
-        "vdd": number(vdd),
+        **latch.deck_values(cell, netlist, header, vdd, temp),
         "close": number(1e-9),
         "closed": number(1e-9 + RAMP),
         "open": number(opened),
@@ -164,7 +155,6 @@ def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_
         "rise_tau": number(rise),
         "fall_tau": number(fall),
         "judged": number(STRIKE + decayed_after(rise, fall)),
-        "load": number(delay.LOAD),
         "stop": number(opened + AFTER_OPEN),
     }
     deck = folder / f"strike_{label}_{stored}_{shape}.sp"

@@ -194,15 +194,11 @@ def without_feedback(text):
 
 
 def write_hold_deck(folder, cell, netlist, header, vdd, temp, stored):
-    ramp = delay.SLEW / 0.6
+    ramp = latch.RAMP
     level = vdd if stored else 0.0
     values = {
         "stored": str(stored),
-        "header": str(header),
-        "netlist": str(netlist),
-        "cell": cell,
-        "temp": number(temp),
-        "vdd": number(vdd),
+        **latch.deck_values(cell, netlist, header, vdd, temp),
         "half": number(vdd / 2),
         "close": number(CLOSE),
         "closed": number(CLOSE + ramp),
@@ -213,7 +209,6 @@ def write_hold_deck(folder, cell, netlist, header, vdd, temp, stored):
         "released": number(RELEASE + SWITCH),
         "wrong3": number(vdd - level),
         "wrong6": number(level),
-        "load": number(delay.LOAD),
         "step": "2p",
         "max_step": "10p",
         "stop": number(STOP),
