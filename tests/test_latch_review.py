@@ -111,3 +111,22 @@ def test_race_edge_is_100_ps_ahead_of_the_gate(tmp_path, monkeypatch):
     gate_half = latch_review.CLOSE + ramp / 2
     assert gate_half - d_half == pytest.approx(100e-12)
     assert f"{d_half - ramp / 2:.9g}" in deck
+
+
+# missing and garbled input
+
+def test_missing_race_measure_fails():
+    text = "\n".join(f"{name} = 0" for name in latch_review.RACE_MEASURES if name != "qi_late_v")
+    with pytest.raises(delay.BenchError, match="qi_late_v"):
+        delay.parse_measures(text, latch_review.RACE_MEASURES)
+
+
+def test_garbled_strike_measure_fails():
+    text = "\n".join(f"{name} = 0" for name in latch_review.STRIKE_MEASURES).replace("charge_c = 0", "charge_c = 1e-12 C")
+    with pytest.raises(delay.BenchError, match="garbled"):
+        delay.parse_measures(text, latch_review.STRIKE_MEASURES)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert latch_review.main(["--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
+    assert "not found" in capsys.readouterr().err
