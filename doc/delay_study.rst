@@ -28,8 +28,8 @@ Leakage is not subtracted. The rising edge starts at 1 ns and the falling edge a
 from a settled state, and the bench fails when X has not reached its rail by the end of a
 window.
 
-The candidate list is kept as data in benches/delay_study.py. The table below was made on
-2026-12-19 by ``python3 benches/delay_study.py --jobs 4``, which ran 86 simulations (82
+The candidate list is kept as data in study/delay_study.py. The table below was made on
+2026-12-19 by ``python3 study/delay_study.py --jobs 4``, which ran 86 simulations (82
 candidates, the two kit cells and the two chosen schematics).
 
 Candidates
@@ -203,7 +203,7 @@ Every signal pin, with all the Metal1 of its net, keeps 0.235 um from the left a
 (half of V1.a, the V1.c1 endcap and half of M1.b), so that a Via1 that a router lands anywhere on
 the pin keeps half a Metal1 space from the cell beside it. That margin places the input contact
 and sets the right edge after the output drain. The table was made on 2026-12-19 by
-``python3 benches/delay_extracted.py`` in three processes, each given a third of the names, which
+``python3 study/delay_extracted.py`` in three processes, each given a third of the names, which
 ran the 29 candidates below and the Schmitt candidates of the next section, with the generator
 as it now is. E1 and F1 are C3 and H4. For E1 to H5, an earlier run before the margin was drawn
 gave delays within 1.1 ps and energies within 0.08 fJ of these, but G2, G3, G5, H1, H4 and H5
@@ -304,10 +304,10 @@ sites and draws 8.36 fJ. The arrangement with one break gives the same figures a
 two within 5 ps and 0.06 fJ (G1 against E3, H1 against F3), so it is used for its site.
 
 Both cells draw well under their energy rows. The cells take the same area as the kit's
-neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2). benches/kit_extracted.py extracts the
+neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2). study/kit_extracted.py extracts the
 neighbours from the kit's GDS and CDL with ``signoff extract`` and runs the same bench, so the
 comparison below is extracted against extracted at the typical corner. The kit figures were made
-on 2026-12-19 by ``python3 benches/kit_extracted.py --jobs 3``, and the isf figures are those of
+on 2026-12-19 by ``python3 study/kit_extracted.py --jobs 3``, and the isf figures are those of
 the signoff run of 2026-12-19 (``signoff run signoff/isf.toml``).
 
 ==================== ======== =========

@@ -117,9 +117,9 @@ First review of the plan
      - A Schmitt trigger may not save energy in a delay cell.
      - medium
      - The delay study compares S and a plain inverter as the restoring stage.
-     - doc/delay_study.rst, on schematics (``python3 benches/delay_study.py``) and on extracted
+     - doc/delay_study.rst, on schematics (``python3 study/delay_study.py``) and on extracted
        layouts, where the Schmitt candidates S1 to S7 cost 1.6 fJ more than an inverter in the
-       400 ps class and cannot reach the 200 ps class (``python3 benches/delay_extracted.py``)
+       400 ps class and cannot reach the 200 ps class (``python3 study/delay_extracted.py``)
 
 Second review of the plan
 -------------------------
@@ -158,7 +158,7 @@ the latch's Liberty and the second with its strike bench until they are built.
        bench is not built yet (isf:spec:latch_upsets in signoff/pending).
 
 Both cases were run on the extracted latch at the fast corner by ``python3
-benches/latch_review.py`` on 2026-12-20, on the netlist that ``signoff extract`` wrote for
+study/latch_review.py`` on 2026-12-20, on the netlist that ``signoff extract`` wrote for
 commit 450dc72. D changing 100 ps before GATE falls (50% to 50%, either sense) was not taken by
 any part: int2, int5, int3, qi and Q all held the old value 0.5 ns and 5 ns after the edge. A
 strike of 1000 fC on int3 in hold, pulling it away from its value, with GATE rising 3 ns later

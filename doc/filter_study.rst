@@ -43,7 +43,7 @@ least 200 ps at every corner, so that a rejected pulse leaves no runt on X (desi
 Method
 ------
 
-Candidates are kept as data in benches/filter_study.py. Each is simulated as a schematic netlist
+Candidates are kept as data in study/filter_study.py. Each is simulated as a schematic netlist
 twice, once as drawn and once without the feedback pair of S (the same change as the planted
 fault tests/faults/setfilt_schmitt_bypass.patch), with the rejected widths at the fast corner,
 which binds them, and delay and energy at the typical corner. The input stage is n 0.15/0.13
@@ -59,7 +59,7 @@ reject_rise_ps and reject_fall_ps, and rise10 and fall10 the same judged at 10% 
 Schematic candidates
 --------------------
 
-The table was made on 2026-12-19 by ``python3 benches/filter_study.py --jobs 5``, which ran the
+The table was made on 2026-12-19 by ``python3 study/filter_study.py --jobs 5``, which ran the
 74 candidates as drawn and without their feedback pair (rows marked bypass), 148 simulations in
 all.
 
@@ -219,7 +219,7 @@ K9-bypass  n 0.15/1.75 p 0.15/0.55  n 0.15/0.13 p 0.15/0.13  n 0.15/0.8 p 0.15/0
 Extracted candidates
 --------------------
 
-The table was made on 2026-12-19 by ``python3 benches/filter_study.py --jobs 5 --extracted G5 H4
+The table was made on 2026-12-19 by ``python3 study/filter_study.py --jobs 5 --extracted G5 H4
 H7 J1 J2 J3 J4 J5 J6 J7 J8 K1 K2 K3 K4 K5 K6 K7 K8 K9``.
 
 ====  =======================  =======================  =======================  ====  ====  ======  ======  ========  =========
@@ -330,9 +330,9 @@ bypassed cell still passes, as the review found for both families.
 Kit comparison
 --------------
 
-The kit's nearest cell is sg13g2_dlygate4sd3_1. benches/kit_extracted.py extracts it with
+The kit's nearest cell is sg13g2_dlygate4sd3_1. study/kit_extracted.py extracts it with
 ``signoff extract`` from the kit's GDS and CDL in a scratch folder and runs the same benches. The
-table was made on 2026-12-19 by ``python3 benches/kit_extracted.py --jobs 3``.
+table was made on 2026-12-19 by ``python3 study/kit_extracted.py --jobs 3``.
 
 =============== =============== ============= ====================
 corner          figure          isf_setfilt_1 sg13g2_dlygate4sd3_1

@@ -57,8 +57,8 @@ typical corner.
 Hardening checks
 ----------------
 
-The study adds three checks of the hold state to the bench's figures, in benches/latch_study.py
-and benches/latch_review.py, at every corner and with either value stored.
+The study adds three checks of the hold state to the bench's figures, in study/latch_study.py
+and study/latch_review.py, at every corner and with either value stored.
 
 ====== =========================================================================================
 column definition
@@ -85,7 +85,7 @@ I0 (tf - tr) within 1%, for both shapes and both directions.
 Method
 ------
 
-Candidates are kept as data in benches/latch_study.py, each as the devices that it sizes apart
+Candidates are kept as data in study/latch_study.py, each as the devices that it sizes apart
 from a first sizing (every device 0.15/0.13 um except I3 n 0.15/1.7 p 0.15/0.55, the feedback
 pair 0.15/0.9, the C-element n 0.3 p 0.6 and the output stage n 0.74 p 1.12). The schematic of
 a candidate is cells/isf_dlhq_rh_1.spice with every w and l replaced. ``--extracted`` draws the
@@ -103,8 +103,8 @@ and hit_% are the largest over the three corners.
 Schematic candidates
 --------------------
 
-The table was made on 2026-12-19 and 2026-12-20 by ``python3 benches/latch_study.py --jobs 4``
-(groups A to K, 90 candidates) and ``python3 benches/latch_study.py --jobs 1`` with the nine
+The table was made on 2026-12-19 and 2026-12-20 by ``python3 study/latch_study.py --jobs 4``
+(groups A to K, 90 candidates) and ``python3 study/latch_study.py --jobs 1`` with the nine
 L candidates.
 
 ==================  =======================  =======================  =======================  =======================  =======================  =======================  =====  =====  =====  ====  ====  =====  =====  =====  ====  =====  ======  =====
@@ -247,8 +247,8 @@ Extraction changes the picture. The extracted cell draws about 50% more energy p
 three times the energy per GATE edge, and rejects half as much again, because the wiring of
 int3 slows part 3. I3 was therefore sized again on extracted netlists, where its pmos sets the
 rejected positive pulse and its nmos decides whether R can restore a stored 1. The table was
-made on 2026-12-20 by ``python3 benches/latch_study.py --extracted --jobs 3`` with J0.56-0.9 and
-the L candidates and ``python3 benches/latch_study.py --extracted --jobs 4`` with the M
+made on 2026-12-20 by ``python3 study/latch_study.py --extracted --jobs 3`` with J0.56-0.9 and
+the L candidates and ``python3 study/latch_study.py --extracted --jobs 4`` with the M
 candidates, in a checkout of commit 3233f48, whose layout scripts are those of the chosen cell.
 M0.13-0.6 can't be drawn, because R's nmos of 0.6 um brings its gate 0.09 um from the poly route
 of GATE, under Gat.b (0.18 um).
@@ -375,7 +375,7 @@ not kept. A scratch copy of the kept layout with R and the C-element swapped dre
 Kit comparison
 --------------
 
-The kit's latch was run on the same bench by ``python3 benches/latch_study.py --kit`` on
+The kit's latch was run on the same bench by ``python3 study/latch_study.py --kit`` on
 2026-12-20. It has no filter, so it rejects no pulse that the bench can draw.
 
 ========================== ================= ===============

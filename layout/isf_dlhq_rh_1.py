@@ -194,7 +194,7 @@ def build(sizes=SIZES, name="isf_dlhq_rh_1"):
     cell.signal_pin("GATE", pin_left, gate_box[1], pin_right, round(gate_box[3] + cell.via_pad, 3))
     cell.signal_pin("D", pin_left, round(d_box[1] - cell.via_pad, 3), pin_right, d_box[3])
 
-    # Q is wider than 0.3 um beside the int3 strap for over 1 um, so it keeps M1.e from it
+    # the int3 strap beside Q is wider than 0.3 um for over 1 um, so Q keeps M1.e from it
     out = cell.columns["output_drain"]
     following = cell.columns["part3_second"]
     right = following.x - cell.via_pad / 2 - r["M1.e"]

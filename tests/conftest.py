@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+# the layout generator, the benches and the studies, each imported by its module name
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("", "benches", "study")]
 
 
 @pytest.fixture(scope="session")

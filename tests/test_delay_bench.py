@@ -1,14 +1,12 @@
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+import delay
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import delay  # noqa: E402
 
 VDD = 1.2
 GOOD = """\

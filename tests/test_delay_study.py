@@ -1,15 +1,12 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import delay_study  # noqa: E402
-from layout.cell import LayoutError  # noqa: E402
-from layout.delay import Stage, chain  # noqa: E402
-from layout.filter import FilterSizes, filter_cell  # noqa: E402
-from layout.isf_dly200_1 import build as build_dly200  # noqa: E402
+import delay_study
+from layout.cell import LayoutError
+from layout.delay import Stage, chain
+from layout.filter import FilterSizes, filter_cell
+from layout.isf_dly200_1 import build as build_dly200
 
 # limits worked out from the named rules. Least width Act.a 0.15, least length Gat.a 0.13, grid
 # 0.005. Greatest nmos width is the row template's nmos_width_max 0.74. Greatest pmos width: pSD
@@ -79,7 +76,7 @@ def test_written_netlist_names_the_script_first(tmp_path):
     cell, path, columns = delay_study.write_netlist(tmp_path, "Z1", candidate(restoring=SCHMITT))
     lines = path.read_text().splitlines()
     assert cell == "cand_Z1" and path == tmp_path / "cand_Z1.spice"
-    assert lines[0] == "* cand_Z1: written by benches/delay_study.py"
+    assert lines[0] == "* cand_Z1: written by study/delay_study.py"
     assert lines[1] == ".subckt cand_Z1 X A VDD VSS"
     assert "XN3F n3a int3 VDD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1" in lines
     assert "XP3F p3a int3 VSS VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1" in lines

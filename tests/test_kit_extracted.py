@@ -1,13 +1,10 @@
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import kit_extracted as kit  # noqa: E402
-from delay import BenchError  # noqa: E402
+import kit_extracted as kit
+from delay import BenchError
 
 SD1, SD3 = kit.CELLS
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"

@@ -6,12 +6,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import delay
+import latch
+import setfilt
 
-import delay  # noqa: E402
-import latch  # noqa: E402
-import setfilt  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 PS = 1e-12

@@ -1,14 +1,12 @@
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import delay
+import latch_review
 
-import delay  # noqa: E402
-import latch_review  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 SCHEMATIC = (ROOT / "cells" / "isf_dlhq_rh_1.spice").read_text()

@@ -1,16 +1,14 @@
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+import delay
+import latch_review
+import latch_study
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import delay  # noqa: E402
-import latch_review  # noqa: E402
-import latch_study  # noqa: E402
 
 PROCESS, VDD, TEMP = delay.CORNERS["typ_1p20V_25C"]
 STAND_IN = CASES / "latch_restore_rc.spice"

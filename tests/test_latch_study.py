@@ -1,15 +1,13 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+import delay
+import latch_review
+import latch_study
 
-import delay  # noqa: E402
-import latch_review  # noqa: E402
-import latch_study  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 SCHEMATIC = latch_study.SCHEMATIC.read_text()

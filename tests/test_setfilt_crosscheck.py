@@ -1,15 +1,13 @@
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+import delay
+import setfilt
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import delay  # noqa: E402
-import setfilt  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 NETLISTS = {

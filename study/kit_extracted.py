@@ -10,10 +10,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-import delay
-import filter_study
-import setfilt
-from delay import BenchError
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
+
+import delay  # noqa: E402
+import filter_study  # noqa: E402
+import setfilt  # noqa: E402
+from delay import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "kit"
@@ -80,10 +83,10 @@ def project(cell, folder, ports=PORTS):
     for part in ("signoff", "cells", "build/gds"):
         (folder / part).mkdir(parents=True, exist_ok=True)
     copy_layout(cell, gds, folder / "build" / "gds" / f"{cell}.gds")
-    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: copied from {cdl} by benches/kit_extracted.py\n"
+    (folder / "cells" / f"{cell}.spice").write_text(f"* {cell}: copied from {cdl} by study/kit_extracted.py\n"
                                                      + text)
     (folder / "signoff" / "study.toml").write_text(filter_study.CONFIG.format(cell=cell, ports=" ".join(ports),
-                                                                                  script="benches/kit_extracted.py"))
+                                                                                  script="study/kit_extracted.py"))
 
 
 def extract(cell, ports=PORTS):

@@ -5,15 +5,17 @@ import argparse
 import sys
 from pathlib import Path
 
-import delay
-import delay_study
-import filter_study
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
+
+import delay  # noqa: E402
+import delay_study  # noqa: E402
+import filter_study  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "extracted"
 CORNER = "typ_1p20V_25C"
 
-sys.path.insert(0, str(ROOT))
 from layout.cell import LayoutError  # noqa: E402
 from layout.delay import Stage, chain  # noqa: E402
 
@@ -75,7 +77,7 @@ def candidate(name, weak, restoring, shared):
     folder = FOLDER / name
     layout = chain(cell, stages, shared=shared)
     text, _, _ = delay_study.netlist(cell, [("inverter", s.wn, s.ln, s.wp, s.lp) for s in stages])
-    netlist = filter_study.extract_project(folder, layout, text, filter_study.PORTS, "benches/delay_extracted.py")
+    netlist = filter_study.extract_project(folder, layout, text, filter_study.PORTS, "study/delay_extracted.py")
     process, vdd, temp = delay.CORNERS[CORNER]
     figures = delay.run(cell, netlist, folder / "run", vdd, temp, process)
     return layout.width, figures

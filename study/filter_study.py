@@ -9,11 +9,13 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import delay
-import delay_study
-import setfilt
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import delay  # noqa: E402
+import delay_study  # noqa: E402
+import setfilt  # noqa: E402
+
 from layout.delay import Stage  # noqa: E402
 from layout.cell import LayoutError  # noqa: E402
 from layout.filter import FilterSizes, filter_cell  # noqa: E402
@@ -190,7 +192,7 @@ def extract_project(folder, layout, schematic, ports, script):
 
 def extract(folder, cell, sizes):
     """Draws the candidate and extracts it in a signoff project folder of its own."""
-    return extract_project(folder, filter_cell(cell, sizes), netlist(cell, sizes), PORTS, "benches/filter_study.py")
+    return extract_project(folder, filter_cell(cell, sizes), netlist(cell, sizes), PORTS, "study/filter_study.py")
 
 
 def simulate(job):
@@ -208,7 +210,7 @@ def simulate(job):
             path = extract(folder, cell, sizes)
         else:
             path = folder / f"{cell}.spice"
-            path.write_text(f"* {cell}: written by benches/filter_study.py\n"
+            path.write_text(f"* {cell}: written by study/filter_study.py\n"
                             + netlist(cell, sizes, kind == "schematic"))
         process, vdd, temp = delay.CORNERS[FAST]
         net, run_folder, header = delay.prepare(path, folder / FAST, process)

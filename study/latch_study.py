@@ -10,22 +10,24 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import delay
-import filter_study
-import kit_extracted
-import latch
-import latch_review
-import setfilt
-from delay import BenchError, number
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import delay  # noqa: E402
+import filter_study  # noqa: E402
+import kit_extracted  # noqa: E402
+import latch  # noqa: E402
+import latch_review  # noqa: E402
+import setfilt  # noqa: E402
+from delay import BenchError, number  # noqa: E402
+
 from layout.cell import LayoutError  # noqa: E402
 from layout.isf_dlhq_rh_1 import build  # noqa: E402
 
-BENCH = Path(__file__).resolve().parent
-ROOT = BENCH.parent
+STUDY = Path(__file__).resolve().parent
+ROOT = STUDY.parent
 SCHEMATIC = ROOT / "cells" / "isf_dlhq_rh_1.spice"
-HOLD_TEMPLATE = BENCH / "latch_hold.sp.tmpl"
+HOLD_TEMPLATE = STUDY / "latch_hold.sp.tmpl"
 FOLDER = ROOT / "build" / "study" / "latch"
 CELL = "isf_dlhq_rh_1"
 PORTS = "Q D GATE VDD VSS"
@@ -280,13 +282,13 @@ def simulate(job):
         if extracted:
             layout = build(sizes, cell)
             result["sites"] = round(layout.width / layout.rules.row("site_width"))
-            path = filter_study.extract_project(folder, layout, body, PORTS, "benches/latch_study.py")
+            path = filter_study.extract_project(folder, layout, body, PORTS, "study/latch_study.py")
             body = path.read_text()
         else:
             path = folder / f"{cell}.spice"
-            path.write_text(f"* {cell}: written by benches/latch_study.py\n" + body)
+            path.write_text(f"* {cell}: written by study/latch_study.py\n" + body)
         bypass = folder / f"{cell}_bypass.spice"
-        bypass.write_text(f"* {cell} without the feedback pair of S: written by benches/latch_study.py\n"
+        bypass.write_text(f"* {cell} without the feedback pair of S: written by study/latch_study.py\n"
                           + without_feedback(body))
 
         for corner, (process, vdd, temp) in delay.CORNERS.items():

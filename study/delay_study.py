@@ -9,13 +9,15 @@ import sys
 from multiprocessing import Pool
 from pathlib import Path
 
-import delay
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
+
+import delay  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "study" / "delay"
 CORNER = "typ_1p20V_25C"
 
-sys.path.insert(0, str(ROOT))
 from layout.cell import Cell, LayoutError  # noqa: E402
 from layout.delay import Stage, chain  # noqa: E402
 from layout.filter import FilterSizes, filter_cell  # noqa: E402
@@ -248,7 +250,7 @@ def write_netlist(folder, name, stages):
     cell = f"cand_{name}"
     text, columns, _ = netlist(cell, stages)
     path = folder / f"{cell}.spice"
-    path.write_text(f"* {cell}: written by benches/delay_study.py\n" + text)
+    path.write_text(f"* {cell}: written by study/delay_study.py\n" + text)
     return cell, path, columns
 
 

@@ -8,14 +8,17 @@ import re
 import sys
 from pathlib import Path
 
-import delay
-import latch
-from delay import BenchError, number
+# a study imports the benches, and they the layout generator
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
 
-BENCH = Path(__file__).resolve().parent
-ROOT = BENCH.parent
-RACE_TEMPLATE = BENCH / "latch_race.sp.tmpl"
-STRIKE_TEMPLATE = BENCH / "latch_strike.sp.tmpl"
+import delay  # noqa: E402
+import latch  # noqa: E402
+from delay import BenchError, number  # noqa: E402
+
+STUDY = Path(__file__).resolve().parent
+ROOT = STUDY.parent
+RACE_TEMPLATE = STUDY / "latch_race.sp.tmpl"
+STRIKE_TEMPLATE = STUDY / "latch_strike.sp.tmpl"
 FOLDER = ROOT / "build" / "review" / "latch"
 CELL = "isf_dlhq_rh_1"
 
