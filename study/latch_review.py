@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""The two cases of the second design review on a latch netlist: D changing 100 ps before GATE
-falls, and 1000 fC on int3 in hold with GATE rising 3 ns later, with and without R."""
+"""Reruns the closing-edge race and the int3 strike of the second design review on a latch netlist."""
 
 import argparse
 import math
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
-# a study imports the benches, and they the layout generator
+# benches and layout generator
 sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
 
 import delay  # noqa: E402
@@ -22,12 +22,15 @@ STRIKE_TEMPLATE = STUDY / "latch_strike.sp.tmpl"
 FOLDER = ROOT / "build" / "review" / "latch"
 CELL = "isf_dlhq_rh_1"
 
+# race
 RAMP = latch.RAMP
 CLOSE = 3e-9
 LEAD = 100e-12
 SOON = 0.5e-9
 LATE = 5e-9
 
+# strike on int3
+HOLD_FROM = 1e-9
 STRIKE = 4e-9
 OPEN_AFTER = 3e-9
 OPEN_FOR = 2e-9
@@ -37,11 +40,19 @@ SHAPES = {"fast": (5e-12, 50e-12), "slow": (20e-12, 200e-12)}
 DECAYED = 0.1
 CHARGE_TOLERANCE = 0.02
 
-# nets of R alone, which a copy without R loses with every device and capacitor on them
+# a copy without R drops every device and capacitor on these nets, which only R has
 R_NETS = ("r1n", "r2n", "r1p", "r2p")
+R_DEVICES = 6
 
-RACE_MEASURES = tuple(f"{net}_{when}_v" for when in ("soon", "late") for net in ("int2", "int5", "int3", "qi", "q"))
-STRIKE_MEASURES = ("charge_c", "high_v", "low_v", "int3_open_v")
+RACE_NETS = ("int2", "int5", "int3", "qi", "q")
+RACE_MEASURES = tuple(f"{net}_{when}_v" for when in ("soon", "late") for net in RACE_NETS)
+STRIKE_MEASURES = ("charge_c", "judged_high_v", "judged_low_v", "whole_high_v", "whole_low_v", "int3_open_v")
+
+
+class Strike(NamedTuple):
+    judged: float
+    whole: float
+    int3_at_open: float
 
 
 def peak_current(charge, rise, fall):
@@ -55,6 +66,7 @@ def decayed_after(rise, fall, fraction=DECAYED):
     """Time from the strike's start until its current has fallen below `fraction` of its peak."""
     def shape(t):
         return math.exp(-t / fall) - math.exp(-t / rise)
+
     top = math.log(fall / rise) * rise * fall / (fall - rise)
     low, high = top, top + 50 * fall
     target = fraction * shape(top)
@@ -68,7 +80,6 @@ def decayed_after(rise, fall, fraction=DECAYED):
 
 
 def without_nets(text, nets):
-    """The netlist without every device and capacitor that touches one of the nets."""
     kept, devices = [], 0
     for line in text.splitlines(keepends=True):
         words = line.split()
@@ -78,8 +89,8 @@ def without_nets(text, nets):
                 devices += device
                 continue
         kept.append(line)
-    if devices != 6:
-        raise BenchError(f"R should be six devices on {', '.join(nets)}, found {devices}")
+    if devices != R_DEVICES:
+        raise BenchError(f"R should be {R_DEVICES} devices on {', '.join(nets)}, found {devices}")
     return "".join(kept)
 
 
@@ -100,10 +111,17 @@ def level(value, vdd):
     return None
 
 
+def move(high, low, rail, vdd):
+    return max(abs(high - rail), abs(low - rail)) / vdd
+
+
 def race(cell, netlist, folder, vdd, temp, header, sense):
-    """Parts 1 to 3, qi and Q soon and long after GATE falls, D having changed LEAD earlier."""
+    """Where each node of parts 1 to 3 ends ("old", "new" or "between"), soon and long after
+    GATE falls, with D changing LEAD ahead of it."""
     old, new = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
-    # D's 50% point LEAD ahead of GATE's, both ramps of the same slope
+    new_logic = 1 if sense == "rise" else 0
+
+    # both ramps have the same slope, so starts LEAD apart put the 50% points LEAD apart
     edge = CLOSE - LEAD
     values = {
         "sense": "rising" if sense == "rise" else "falling",
@@ -117,25 +135,26 @@ def race(cell, netlist, folder, vdd, temp, header, sense):
         "d_end": number(edge + RAMP),
         "soon": number(CLOSE + SOON),
         "late": number(CLOSE + LATE),
-        "stop": number(CLOSE + LATE + 0.1e-9),
+        "stop": number(CLOSE + LATE + latch.OVERRUN),
     }
     deck = folder / f"race_{sense}.sp"
     deck.write_text(delay.fill(RACE_TEMPLATE, values))
     measures = delay.ngspice(deck, RACE_MEASURES)
-    # int2, int5, int3 and Q hold D, qi its inverse
+
+    # qi holds the inverse of D
     ends = {}
     for name, value in measures.items():
         logic = level(value, vdd)
         if logic is not None and name.startswith("qi_"):
             logic = 1 - logic
-        new_value = 1 if sense == "rise" else 0
-        ends[name[:-2]] = "between" if logic is None else ("new" if logic == new_value else "old")
+        ends[name[:-2]] = "between" if logic is None else ("new" if logic == new_logic else "old")
     return ends
 
 
 def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_r"):
-    """Q's largest move from its rail, as a fraction of the supply, from the moment the strike
-    current has decayed below a tenth of its peak to 5 ns after GATE next rises."""
+    """Q's largest move from its rail as a fraction of the supply, from the moment the strike
+    current has fallen below a tenth of its peak and from the strike's start, each to 5 ns
+    after GATE next rises, and int3 as GATE starts to rise."""
     rise, fall = SHAPES[shape]
     rail = vdd if stored else 0.0
     opened = STRIKE + OPEN_AFTER
@@ -143,14 +162,14 @@ def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_
         "charge": number(CHARGE),
         "stored": str(stored),
         **latch.deck_values(cell, netlist, header, vdd, temp),
-        "close": number(1e-9),
-        "closed": number(1e-9 + RAMP),
+        "close": number(HOLD_FROM),
+        "closed": number(HOLD_FROM + RAMP),
         "open": number(opened),
         "opened": number(opened + RAMP),
         "reclose": number(opened + OPEN_FOR),
         "reclosed": number(opened + OPEN_FOR + RAMP),
         "stored_v": number(rail),
-        # the strike pulls int3 away from the value that it holds
+        # away from the stored value
         "from": "int3" if stored else "0",
         "to": "0" if stored else "int3",
         "peak_current": number(peak_current(CHARGE, rise, fall)),
@@ -163,10 +182,12 @@ def strike(cell, netlist, folder, vdd, temp, header, stored, shape, label="with_
     deck = folder / f"strike_{label}_{stored}_{shape}.sp"
     deck.write_text(delay.fill(STRIKE_TEMPLATE, values))
     measures = delay.ngspice(deck, STRIKE_MEASURES)
+
     if abs(abs(measures["charge_c"]) - CHARGE) > CHARGE_TOLERANCE * CHARGE:
         raise BenchError(f"the strike source delivered {measures['charge_c'] * 1e15:.1f} fC, not {CHARGE * 1e15:.0f} fC")
-    excursion = max(abs(measures["high_v"] - rail), abs(measures["low_v"] - rail)) / vdd
-    return excursion, measures["int3_open_v"]
+    return Strike(move(measures["judged_high_v"], measures["judged_low_v"], rail, vdd),
+                  move(measures["whole_high_v"], measures["whole_low_v"], rail, vdd),
+                  measures["int3_open_v"])
 
 
 def main(argv=None):
@@ -178,11 +199,13 @@ def main(argv=None):
     process, vdd, temp = delay.CORNERS[args.corner]
 
     try:
-        text = Path(args.netlist).read_text() if Path(args.netlist).is_file() else None
-        if text is None:
+        if not Path(args.netlist).is_file():
             raise BenchError(f"netlist {args.netlist} not found")
+        text = Path(args.netlist).read_text()
         folder = Path(args.dir) / args.corner
         folder.mkdir(parents=True, exist_ok=True)
+
+        # copies with inner nets as ports
         raced = folder / f"{CELL}_race.spice"
         raced.write_text(with_ports(text, CELL, ("int2", "int5", "int3", "qi")))
         struck = folder / f"{CELL}_strike.spice"
@@ -190,15 +213,19 @@ def main(argv=None):
         bare = folder / f"{CELL}_without_r.spice"
         bare.write_text(with_ports(without_nets(text, R_NETS), CELL, ("int3",)))
 
+        # race
         net, run_folder, header = delay.prepare(raced, folder, process)
         for sense in ("rise", "fall"):
             ends = race(CELL, net, run_folder, vdd, temp, header, sense)
             print(f"race_{sense}: " + " ".join(f"{name} {value}" for name, value in ends.items()))
+
+        # strikes
         for label, path in (("with_r", struck), ("without_r", bare)):
             for stored in (0, 1):
                 for shape in SHAPES:
-                    excursion, int3 = strike(CELL, path.resolve(), run_folder, vdd, temp, header, stored, shape, label)
-                    print(f"strike_{label}_{stored}_{shape}: q_excursion {excursion * 100:.1f}% int3_at_open {int3:.3f} V")
+                    result = strike(CELL, path.resolve(), run_folder, vdd, temp, header, stored, shape, label)
+                    print(f"strike_{label}_{stored}_{shape}: q_after_decay {result.judged * 100:.1f}%"
+                          f" q_from_strike {result.whole * 100:.1f}% int3_at_open {result.int3_at_open:.3f} V")
     except BenchError as error:
         print(f"latch review: {error}", file=sys.stderr)
         return 1

@@ -42,3 +42,16 @@ def test_strike_source_delivers_its_charge(tmp_path, monkeypatch, stored, shape)
     rise, fall = latch_review.SHAPES[shape]
     peak = latch_review.peak_current(latch_review.CHARGE, rise, fall)
     assert seen["charge_c"] == pytest.approx(peak * (fall - rise), rel=0.01)
+
+
+# on 10 ohm Q moves by the current times 10 ohm from D's level; the current's peak is
+# I0 (10^(-1/9) - 10^(-10/9)) for both shapes, whose fall is ten times their rise
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("shape, peak", [("fast", 1000e-15 / 45e-12), ("slow", 1000e-15 / 180e-12)])
+def test_q_moves_with_the_strike_current_on_a_resistor(tmp_path, stored, shape, peak):
+    netlist, folder, header = delay.prepare(CASES / "latch_review_resistive.spice", tmp_path, PROCESS)
+    result = latch_review.strike("latch_review_resistive", netlist, folder, VDD, TEMP, header, stored, shape)
+    top = 10 * peak * (10 ** (-1 / 9) - 10 ** (-10 / 9)) / VDD
+    assert result.whole == pytest.approx(top, rel=0.02)
+    assert result.judged == pytest.approx(0.1 * top, rel=0.02)
+    assert result.int3_at_open == pytest.approx(VDD if stored else 0.0, abs=1e-3)

@@ -26,6 +26,9 @@ standalone:
     python3 benches/setfilt.py --netlist build/extracted/isf_setfilt_1.spice --corner fast_1p32V_m40C
     python3 benches/latch.py --cell isf_dlhq_rh_1 --netlist build/extracted/isf_dlhq_rh_1.spice --corner slow_1p08V_125C
 
+The sizing studies in study/ run the same benches on candidate sizings and on the kit's
+neighbouring cells, and the documents in doc/ record their results. signoff does not run them.
+
 ## Use
 
     make all     # builds the library: GDS and LEF of every cell, then the extracted netlists
