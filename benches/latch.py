@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""D-to-Q delay, energies, rejected pulse widths and edge capture of a D latch."""
+"""D-to-Q delay, energies, GATE pin capacitance, rejected pulse widths and edge capture of a D latch."""
 
 import argparse
 import functools
@@ -44,6 +44,7 @@ MEASURES = (
     "energy_rise_j", "energy_fall_j", "slow_high_v", "slow_low_v",
     "gate_fall_low_j", "gate_rise_low_j", "gate_fall_high_j", "gate_rise_high_j",
     "held_fall_low_v", "held_rise_low_v", "held_fall_high_v", "held_rise_high_v",
+    "gate_fall_low_c", "gate_rise_low_c", "gate_fall_high_c", "gate_rise_high_c",
 )
 
 # Q at the end of each window, as a fraction of the supply
@@ -59,10 +60,11 @@ RAILS = {
 }
 
 GATE_ENERGIES = ("gate_fall_low_j", "gate_rise_low_j", "gate_fall_high_j", "gate_rise_high_j")
+GATE_CHARGES = ("gate_fall_low_c", "gate_rise_low_c", "gate_fall_high_c", "gate_rise_high_c")
 
 PRINTED = (
     ("dq_rise_ps", 2), ("dq_fall_ps", 2), ("dq_ps", 2),
-    ("transparent_energy_fj", 3), ("gate_energy_fj", 3),
+    ("transparent_energy_fj", 3), ("gate_energy_fj", 3), ("gate_cap_ff", 3),
     ("reject_rise_ps", 1), ("reject_fall_ps", 1), ("reject_ps", 1),
     ("edge_capture_ps", 1),
 )
@@ -122,7 +124,8 @@ def write_deck(folder, cell, netlist, header, vdd, temp):
 
 
 def figures(measures, vdd):
-    """Delays in ps and energies in fJ from the raw measures of the transparent deck."""
+    """Delays in ps, energies in fJ and the GATE pin's capacitance in fF from the raw measures of
+    the transparent deck."""
     for name, rail in RAILS.items():
         if abs(measures[name] - rail * vdd) > SETTLE_FRACTION * vdd:
             raise BenchError(f"Q has not settled within the window: {name} = {measures[name]:.4g} V")
@@ -130,17 +133,21 @@ def figures(measures, vdd):
     # the delay bench's arithmetic, with its energy edges being the 1 ns D edges here
     transparent = delay.figures(measures, vdd)
     gate = sum(measures[name] for name in GATE_ENERGIES) / len(GATE_ENERGIES)
+
+    # a rising edge draws the charge from the GATE source and a falling one returns it
+    gate_charge = max(abs(measures[name]) for name in GATE_CHARGES)
     return {
         "dq_rise_ps": transparent["delay_rise_ps"],
         "dq_fall_ps": transparent["delay_fall_ps"],
         "dq_ps": transparent["delay_ps"],
         "transparent_energy_fj": transparent["energy_fj"],
         "gate_energy_fj": gate * 1e15,
+        "gate_cap_ff": gate_charge / vdd * 1e15,
     }
 
 
 def transparent(cell, netlist, folder, vdd, temp, header):
-    """dq and both energies, from one run."""
+    """dq, both energies and the GATE pin's capacitance, from one run."""
     deck = write_deck(folder, cell, netlist, header, vdd, temp)
     return figures(delay.ngspice(deck, MEASURES), vdd)
 

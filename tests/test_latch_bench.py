@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 PS = 1e-12
+NS = 1e-9
 STEP = 0.001 * VDD
 
 GOOD = {
@@ -23,7 +24,57 @@ GOOD = {
     "slow_high_v": VDD, "slow_low_v": 0.0,
     "gate_fall_low_j": 4e-15, "gate_rise_low_j": 1e-15, "gate_fall_high_j": 5e-15, "gate_rise_high_j": 2e-15,
     "held_fall_low_v": 0.0, "held_rise_low_v": 0.0, "held_fall_high_v": VDD, "held_rise_high_v": VDD,
+    "gate_fall_low_c": 6e-15, "gate_rise_low_c": -6e-15, "gate_fall_high_c": 9e-15, "gate_rise_high_c": -9e-15,
 }
+
+# edges of the transparent deck in order, each with its gap to the next edge and its window, in ns
+EDGES = (
+    ("gate_fall_low", 5, 4), ("gate_rise_low", 5, 4), ("d_rise", 6, 6),
+    ("gate_fall_high", 5, 4), ("gate_rise_high", 5, 4), ("d_fall", 6, 6),
+    ("slow_rise", 5, 4), ("slow_fall", 5, 4),
+)
+
+
+def edge_times():
+    times, start = {}, 1 * NS
+    for name, gap, window in EDGES:
+        times[name] = start
+        times[f"{name}_end"] = start + window * NS
+        start += gap * NS
+    return times
+
+
+TIMES = edge_times()
+
+# Q as a fraction of the supply and the end of the window at which it is read
+HELD = {
+    "held_fall_low_v": (0.0, "gate_fall_low_end"),
+    "held_rise_low_v": (0.0, "gate_rise_low_end"),
+    "settle_high_v": (1.0, "d_rise_end"),
+    "held_fall_high_v": (1.0, "gate_fall_high_end"),
+    "held_rise_high_v": (1.0, "gate_rise_high_end"),
+    "settle_low_v": (0.0, "d_fall_end"),
+    "slow_high_v": (1.0, "slow_rise_end"),
+    "slow_low_v": (0.0, "slow_fall_end"),
+}
+
+# integrated signal and the edge whose window it spans
+INTEGRALS = {
+    "energy_rise_j": ("power", "slow_rise"),
+    "energy_fall_j": ("power", "slow_fall"),
+    "gate_fall_low_j": ("power", "gate_fall_low"),
+    "gate_rise_low_j": ("power", "gate_rise_low"),
+    "gate_fall_high_j": ("power", "gate_fall_high"),
+    "gate_rise_high_j": ("power", "gate_rise_high"),
+    "gate_fall_low_c": ("i(vgate)", "gate_fall_low"),
+    "gate_rise_low_c": ("i(vgate)", "gate_rise_low"),
+    "gate_fall_high_c": ("i(vgate)", "gate_fall_high"),
+    "gate_rise_high_c": ("i(vgate)", "gate_rise_high"),
+}
+
+DELAYS = {"delay_rise_s": ("d_rise", "rise"), "delay_fall_s": ("d_fall", "fall")}
+
+GATE_CHARGES = ("gate_fall_low_c", "gate_rise_low_c", "gate_fall_high_c", "gate_rise_high_c")
 
 
 def measures(**changes):
@@ -47,6 +98,31 @@ def pwl_points(text, source):
     return list(zip(values[0::2], values[1::2]))
 
 
+def deck_measures(text):
+    """{printed name: words of its meas line after the measure's name}, through the let lines."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["meas", "tran"]:
+            assert words[2] not in found, f"{words[2]} measured twice"
+            found[words[2]] = words[3:]
+    renamed = dict(re.findall(r"^let (\w+) = (m_\w+)$", text, re.MULTILINE))
+    return {name: found[source] for name, source in renamed.items()}
+
+
+def fields(words):
+    return {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+
+
+def stop_time(text):
+    return float(re.search(r"^tran \S+ (\S+)", text, re.MULTILINE).group(1))
+
+
+def instant(time):
+    """A time in seconds, to 0.01 ps."""
+    return pytest.approx(time, rel=0, abs=0.01 * PS)
+
+
 def crossings(points, level):
     """Times at which a piecewise-linear wave crosses `level`."""
     found = []
@@ -65,6 +141,7 @@ def test_figures_of_good_measures():
     assert result["dq_ps"] == pytest.approx(650)
     assert result["transparent_energy_fj"] == pytest.approx((30 - 5 * VDD**2 + 20) / 2)
     assert result["gate_energy_fj"] == pytest.approx(3.0)
+    assert result["gate_cap_ff"] == pytest.approx(7.5)
 
 
 @pytest.mark.parametrize("rise, fall", [(30e-15, 20e-15), (20e-15, 30e-15)])
@@ -73,7 +150,7 @@ def test_load_is_taken_from_the_rising_edge_only(rise, fall):
     assert result["transparent_energy_fj"] == pytest.approx((rise + fall) / 2 * 1e15 - 5 * VDD**2 / 2)
 
 
-@pytest.mark.parametrize("name", latch.GATE_ENERGIES)
+@pytest.mark.parametrize("name", ["gate_fall_low_j", "gate_rise_low_j", "gate_fall_high_j", "gate_rise_high_j"])
 def test_every_gate_edge_counts(name):
     result = latch.figures(measures(**{name: GOOD[name] + 4e-15}), VDD)
     assert result["gate_energy_fj"] == pytest.approx(4.0)
@@ -85,9 +162,29 @@ def test_dq_is_the_mean_of_both_edges(rise, fall):
     assert result["dq_ps"] == pytest.approx(700)
 
 
-@pytest.mark.parametrize("name", latch.RAILS)
+@pytest.mark.parametrize("name", GATE_CHARGES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_cap_follows_the_largest_charge_of_any_edge(name, sign):
+    result = latch.figures(measures(**{name: sign * 12e-15}), VDD)
+    assert result["gate_cap_ff"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("fall, rise", [(12e-15, -18e-15), (18e-15, -12e-15)])
+def test_gate_cap_is_the_largest_magnitude_of_either_sign(fall, rise):
+    result = latch.figures(measures(gate_fall_high_c=fall, gate_rise_low_c=rise), VDD)
+    assert result["gate_cap_ff"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("first, second", [(6e-15, 7.2e-15), (7.2e-15, 6e-15)])
+def test_gate_cap_of_unequal_edges_with_d_low_and_high(first, second):
+    result = latch.figures(measures(gate_fall_low_c=first, gate_rise_low_c=-first,
+                                    gate_fall_high_c=second, gate_rise_high_c=-second), VDD)
+    assert result["gate_cap_ff"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("name", HELD)
 def test_q_within_five_percent_of_its_rail_at_each_window_end(name):
-    rail = latch.RAILS[name] * VDD
+    rail = HELD[name][0] * VDD
     inward = -1 if rail else 1
     latch.figures(measures(**{name: rail + inward * (0.05 * VDD - STEP)}), VDD)
     with pytest.raises(delay.BenchError, match=f"Q has not settled.*{name}"):
@@ -111,10 +208,13 @@ def test_schedule_keeps_the_windows_apart():
     assert times["stop"] > max(time for name, time in times.items() if name != "stop")
 
 
+def transparent_deck(tmp_path):
+    return latch.write_deck(tmp_path, "cell", tmp_path / "n.spice", tmp_path / "h.spice", VDD, 25.0).read_text()
+
+
 def test_transparent_deck_drives_the_edges_in_order(tmp_path):
-    deck = latch.write_deck(tmp_path, "cell", tmp_path / "n.spice", tmp_path / "h.spice", VDD, 25.0)
-    text = deck.read_text()
-    times = latch.schedule()
+    text = transparent_deck(tmp_path)
+    times = TIMES
     assert text.splitlines()[0].startswith("isf latch testbench from benches/latch.py")
     assert "set num_threads=1" in text
     assert re.search(r"^tran 2p \S+ 0 10p$", text, re.MULTILINE)
@@ -136,6 +236,57 @@ def test_transparent_deck_drives_the_edges_in_order(tmp_path):
         edge = [point for point in d if start <= point[0] <= start + ramp + PS]
         assert edge[-1][0] - edge[0][0] == pytest.approx(ramp)
         assert 0.6 * (edge[-1][0] - edge[0][0]) == pytest.approx(0.1e-9 if ramp == latch.RAMP else 1e-9)
+
+    # every edge starts at its time in the schedule
+    d_edges = ("d_rise", "d_fall", "slow_rise", "slow_fall")
+    gate_edges = ("gate_fall_low", "gate_rise_low", "gate_fall_high", "gate_rise_high")
+    ramps = {"slow_rise": latch.SLOW_RAMP, "slow_fall": latch.SLOW_RAMP}
+    assert d_half == instant([times[name] + ramps.get(name, latch.RAMP) / 2 for name in d_edges])
+    assert gate_half == instant([times[name] + latch.RAMP / 2 for name in gate_edges])
+
+
+def test_transparent_deck_measures_every_figure(tmp_path):
+    text = transparent_deck(tmp_path)
+    found = deck_measures(text)
+    assert set(found) == set(HELD) | set(INTEGRALS) | set(DELAYS)
+    assert set(latch.MEASURES) == set(found)
+    for name in latch.MEASURES:
+        assert re.search(rf"^print .*\b{name}\b", text, re.MULTILINE), name
+
+
+@pytest.mark.parametrize("name", HELD)
+def test_q_is_read_at_the_end_of_its_window(tmp_path, name):
+    words = deck_measures(transparent_deck(tmp_path))[name]
+    assert words[:2] == ["find", "v(q)"]
+    assert float(fields(words)["at"]) == instant(TIMES[HELD[name][1]])
+
+
+@pytest.mark.parametrize("name", INTEGRALS)
+def test_integrals_span_the_window_of_their_edge(tmp_path, name):
+    signal, edge = INTEGRALS[name]
+    words = deck_measures(transparent_deck(tmp_path))[name]
+    assert words[:2] == ["integ", signal]
+    window = fields(words)
+    assert float(window["from"]) == instant(TIMES[edge])
+    assert float(window["to"]) == instant(TIMES[edge] + 4 * NS)
+
+
+@pytest.mark.parametrize("name", DELAYS)
+def test_delays_run_from_d_to_q_on_their_edge(tmp_path, name):
+    edge, sense = DELAYS[name]
+    words = deck_measures(transparent_deck(tmp_path))[name]
+    split = words.index("targ")
+    for part, signal in ((words[:split], "v(d)"), (words[split:], "v(q)")):
+        assert part[1] == signal
+        values = fields(part)
+        assert float(values["val"]) == pytest.approx(VDD / 2)
+        assert float(values["td"]) == instant(TIMES[edge])
+        assert values[sense] == "1"
+
+
+def test_transparent_deck_runs_past_its_last_measure(tmp_path):
+    text = transparent_deck(tmp_path)
+    assert stop_time(text) > TIMES["slow_fall_end"]
 
 
 # search from a guess
@@ -316,9 +467,17 @@ def test_capture_pulse_ends_at_the_gate_edge(tmp_path, sense, width):
     rest = 0.0 if sense == "rise" else VDD
     swing = max(abs(level - rest) for _, level in d)
     assert swing == pytest.approx(VDD * min(1.0, (width + latch.RAMP) / (2 * latch.RAMP)))
-    judge = float(re.search(r"m_after find v\(q\) at=(\S+)", text).group(1))
-    assert judge == pytest.approx(closing + latch.CAPTURE_AFTER)
+    found = deck_measures(text)
+    assert found["after_v"][:2] == ["find", "v(q)"]
+    judge = float(fields(found["after_v"])["at"])
+    assert judge == instant(closing + 5 * NS)
     assert d[-1][1] == rest
+
+    # Q is read at rest as D leaves it, and the run goes past the judgement
+    assert found["before_v"][:2] == ["find", "v(q)"]
+    leaving = next(time for (time, level), (_, following) in zip(d, d[1:]) if following != level)
+    assert float(fields(found["before_v"])["at"]) == instant(leaving)
+    assert stop_time(text) > judge
 
 
 @pytest.mark.parametrize("width", [0.0, -PS])
@@ -338,6 +497,27 @@ def test_pulse_deck_holds_gate_high_and_reads_q(tmp_path, sense, extreme):
     assert f"meas tran m_extreme {extreme} v(q)" in text
     leading, trailing = crossings(pwl_points(text, "vd"), VDD / 2)
     assert trailing - leading == pytest.approx(300 * PS)
+
+
+@pytest.mark.parametrize("sense, extreme", [("rise", "max"), ("fall", "min")])
+@pytest.mark.parametrize("width", [latch.RAMP, 300 * PS, 2 * NS])
+def test_pulse_deck_reads_q_from_the_pulse_to_4_ns_after_it(tmp_path, sense, extreme, width):
+    deck = setfilt.write_pulse_deck(tmp_path, "cell", tmp_path / "n.spice", tmp_path / "h.spice",
+                                    VDD, 25.0, sense, width, latch.PULSE_TEMPLATE)
+    text = deck.read_text()
+    d = pwl_points(text, "vd")
+    leaving = next(time for (time, level), (_, following) in zip(d, d[1:]) if following != level)
+    back, rest = d[-1]
+    assert rest == d[0][1] and d[-2][1] != rest
+
+    found = deck_measures(text)
+    assert found["before_v"][:2] == ["find", "v(q)"]
+    assert float(fields(found["before_v"])["at"]) == instant(leaving)
+    assert found["extreme_v"][:2] == [extreme, "v(q)"]
+    window = fields(found["extreme_v"])
+    assert float(window["from"]) == instant(leaving)
+    assert float(window["to"]) == instant(back + 4 * NS)
+    assert stop_time(text) >= float(window["to"])
 
 
 # ngspice output, through a stand-in ngspice on PATH
@@ -373,6 +553,9 @@ def test_stand_in_output_is_read(tmp_path, monkeypatch):
     (printed({name: value for name, value in GOOD.items() if name != "gate_rise_high_j"}), "gate_rise_high_j"),
     (printed(GOOD).replace("held_rise_low_v = 0", "held_rise_low_v = 0.0.0"), "garbled"),
     (printed(GOOD).replace("delay_fall_s = 7.000000e-10", "delay_fall_s = nan"), "finite"),
+    (printed({name: value for name, value in GOOD.items() if name != "gate_fall_high_c"}), "gate_fall_high_c"),
+    (printed(GOOD).replace("gate_rise_low_c = -6.000000e-15", "gate_rise_low_c = -6.000000e-15 C"), "garbled"),
+    (printed(GOOD).replace("gate_fall_low_c = 6.000000e-15", "gate_fall_low_c = inf"), "finite"),
     (printed(GOOD) + "\ndq = 1", None),
 ])
 def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, stdout, message):
@@ -423,7 +606,7 @@ def test_missing_netlist_fails(tmp_path):
 # whole bench, with the simulations stood in for
 
 DQ = {"dq_rise_ps": 600.0, "dq_fall_ps": 700.0, "dq_ps": 650.0, "transparent_energy_fj": 20.0,
-      "gate_energy_fj": 3.0}
+      "gate_energy_fj": 3.0, "gate_cap_ff": 7.5}
 
 
 def stand_in(monkeypatch, rejected, captured):
@@ -531,9 +714,10 @@ def test_command_line_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert code == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "dq_rise_ps", "dq_fall_ps", "dq_ps", "transparent_energy_fj", "gate_energy_fj",
+        "dq_rise_ps", "dq_fall_ps", "dq_ps", "transparent_energy_fj", "gate_energy_fj", "gate_cap_ff",
         "reject_rise_ps", "reject_fall_ps", "reject_ps", "edge_capture_ps"]
     assert float(lines[-1].split(" = ")[1]) == pytest.approx(100)
+    assert lines[5] == "gate_cap_ff = 7.500"
 
 
 def test_command_line_failure_prints_no_figure(tmp_path, monkeypatch, capsys):

@@ -17,8 +17,10 @@ CORNER = "typ_1p20V_25C"
 PROCESS, VDD, TEMP = delay.CORNERS[CORNER]
 RC = CASES / "latch_rc.spice"
 SWITCHED = CASES / "latch_switched_cap.spice"
-# the time constants of latch_rc and latch_rc_fast while GATE is high
-TAU = {"latch_rc": 40e3 * 10e-15, "latch_rc_fast": 6e3 * 10e-15}
+GATE_CAP = CASES / "latch_bench_gate_cap.spice"
+DELAYED = CASES / "latch_bench_delayed.spice"
+# the time constants of the RC stand-ins while GATE is high
+TAU = {"latch_rc": 40e3 * 10e-15, "latch_rc_fast": 6e3 * 10e-15, "latch_bench_delayed": 40e3 * 10e-15}
 PS = 1e-12
 
 
@@ -114,6 +116,25 @@ def test_edge_capture_against_hand_calculation(rc_figures):
     assert expected - 1 <= rc_figures["edge_capture_ps"] <= expected + setfilt.RESOLUTION / PS + 1
 
 
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_pulse_that_moves_q_after_it_ends_is_passed(tmp_path, sense):
+    # Q of the stand-in answers 3 ns late, so it moves only after D is back at rest
+    expected = hand_reject(TAU["latch_bench_delayed"])
+    netlist, folder, header = delay.prepare(DELAYED, tmp_path, PROCESS)
+    judge = setfilt.pulse_judge("latch_bench_delayed", netlist, folder, VDD, TEMP, header, sense,
+                                template=latch.PULSE_TEMPLATE)
+    assert judge(expected - 8 * PS)
+    assert not judge(expected + 8 * PS)
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_rejected_width_with_a_late_q_against_hand_calculation(tmp_path, sense):
+    expected = hand_reject(TAU["latch_bench_delayed"]) / PS
+    netlist, folder, header = delay.prepare(DELAYED, tmp_path, PROCESS)
+    width = latch.reject_width("latch_bench_delayed", netlist, folder, VDD, TEMP, header, sense) / PS
+    assert expected - setfilt.RESOLUTION / PS - 1 <= width <= expected + 1
+
+
 def test_triangle_pulse_capture_against_hand_calculation(tmp_path):
     expected = hand_capture(TAU["latch_rc_fast"])
     assert expected < latch.RAMP
@@ -148,6 +169,25 @@ def test_input_pin_energy_is_counted(tmp_path):
     assert result["transparent_energy_fj"] == pytest.approx(20 * VDD**2 / 2 + transparent_pins * 1e15, rel=0.01)
     assert result["gate_energy_fj"] == pytest.approx(10 * VDD**2 / 2 + gate_pins * 1e15, rel=0.01)
 
+    # GATE's only load is the resistor, which draws the most charge over a rising edge's window
+    charge = VDD / 1e6 * (window - ramp / 2)
+    assert result["gate_cap_ff"] == pytest.approx(charge / VDD * 1e15, rel=0.001)
+
+
+# GATE pin charge against CV on known capacitors
+
+def test_gate_charge_is_cv_on_every_gate_edge(tmp_path):
+    # 10 fF on GATE with D low and 14 fF with D high; the source draws the charge on a rising edge,
+    # which ngspice gives as a negative current, and takes it back on a falling one
+    netlist, folder, header = delay.prepare(GATE_CAP, tmp_path, PROCESS)
+    deck = latch.write_deck(folder, "latch_bench_gate_cap", netlist, header, VDD, TEMP)
+    measures = delay.ngspice(deck, latch.MEASURES)
+    expected = {"gate_fall_low_c": 10 * VDD, "gate_rise_low_c": -10 * VDD,
+                "gate_fall_high_c": 14 * VDD, "gate_rise_high_c": -14 * VDD}
+    for name, charge in expected.items():
+        assert measures[name] * 1e15 == pytest.approx(charge, rel=0.001), name
+    assert latch.figures(measures, VDD)["gate_cap_ff"] == pytest.approx(14, rel=0.001)
+
 
 # the kit's latch, which has no filter
 
@@ -157,5 +197,7 @@ def test_kit_latch_gives_dq_and_energies_without_rejecting(tmp_path, kit):
     result = latch.transparent("sg13g2_dlhq_1", netlist, folder, VDD, TEMP, header)
     # the limits were set from the kit's latch at about 7 fJ per GATE transition
     assert 5 < result["gate_energy_fj"] < 10
+    # and at about 3.2 fF on the GATE pin, without wiring
+    assert 2 < result["gate_cap_ff"] < 5
     assert 0 < result["dq_ps"] < 500
     assert latch.rejects("sg13g2_dlhq_1", netlist, folder, VDD, TEMP, header, result) == {"rise": None, "fall": None}
