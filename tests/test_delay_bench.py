@@ -33,13 +33,13 @@ def simulate(tmp_path, cell, netlist):
 
 def test_parser_reads_every_measure():
     values = delay.parse_measures(GOOD)
-    assert values["delay_fall_s"] == pytest.approx(2.5e-10)
+    assert values["delay_fall_s"] == pytest.approx(2.5e-10, rel=1e-9, abs=0)
     assert set(values) == set(delay.MEASURES)
 
 
 def test_parser_ignores_meas_report_lines():
     text = "m_delay_rise        =  1.5e-10 targ=  1.2e-09 trig=  1.0e-09\n" + GOOD
-    assert delay.parse_measures(text)["delay_rise_s"] == pytest.approx(2e-10)
+    assert delay.parse_measures(text)["delay_rise_s"] == pytest.approx(2e-10, rel=1e-9, abs=0)
 
 
 def test_parser_fails_on_empty_output():

@@ -204,7 +204,7 @@ def test_schedule_keeps_the_windows_apart():
     for name in ("d_rise", "d_fall"):
         assert times[f"{name}_end"] - times[name] >= 6e-9
     for name in ("gate_fall_low", "gate_rise_low", "gate_fall_high", "gate_rise_high", "slow_rise", "slow_fall"):
-        assert times[f"{name}_end"] - times[name] == pytest.approx(delay.WINDOW)
+        assert times[f"{name}_end"] - times[name] == pytest.approx(delay.WINDOW, rel=1e-9, abs=0)
     assert times["stop"] > max(time for name, time in times.items() if name != "stop")
 
 
@@ -234,8 +234,8 @@ def test_transparent_deck_drives_the_edges_in_order(tmp_path):
                        ("slow_fall", latch.SLOW_RAMP)):
         start = times[name]
         edge = [point for point in d if start <= point[0] <= start + ramp + PS]
-        assert edge[-1][0] - edge[0][0] == pytest.approx(ramp)
-        assert 0.6 * (edge[-1][0] - edge[0][0]) == pytest.approx(0.1e-9 if ramp == latch.RAMP else 1e-9)
+        assert edge[-1][0] - edge[0][0] == pytest.approx(ramp, rel=1e-6, abs=0)
+        assert 0.6 * (edge[-1][0] - edge[0][0]) == pytest.approx(0.1e-9 if ramp == latch.RAMP else 1e-9, rel=1e-6, abs=0)
 
     # every edge starts at its time in the schedule
     d_edges = ("d_rise", "d_fall", "slow_rise", "slow_fall")
@@ -309,21 +309,21 @@ def test_widest_rejected_plus_a_step_passes():
 def test_rejected_guess_skips_the_narrowest_pulse():
     calls = []
     latch.seeded(threshold(400 * PS, calls), 300 * PS, 1.35, setfilt.RAMP, setfilt.WIDEST)
-    assert calls[:2] == pytest.approx([300 * PS, 405 * PS])
-    assert min(calls) == pytest.approx(300 * PS)
+    assert calls[:2] == pytest.approx([300 * PS, 405 * PS], rel=1e-9, abs=0)
+    assert min(calls) == pytest.approx(300 * PS, rel=1e-9, abs=0)
     assert len(calls) == len(set(calls))
 
 
 def test_bracket_grows_by_the_given_factor():
     calls = []
     latch.seeded(threshold(1000 * PS, calls), 300 * PS, 1.5, setfilt.RAMP, setfilt.WIDEST)
-    assert calls[:4] == pytest.approx([300 * PS, 450 * PS, 675 * PS, 1012.5 * PS])
+    assert calls[:4] == pytest.approx([300 * PS, 450 * PS, 675 * PS, 1012.5 * PS], rel=1e-9, abs=0)
 
 
 def test_passed_guess_draws_the_narrowest_pulse():
     calls = []
     latch.seeded(threshold(200 * PS, calls), 300 * PS, 1.35, setfilt.RAMP, setfilt.WIDEST)
-    assert calls[:2] == pytest.approx([300 * PS, setfilt.RAMP])
+    assert calls[:2] == pytest.approx([300 * PS, setfilt.RAMP], rel=1e-9, abs=0)
 
 
 def test_narrowest_pulse_passed_is_a_narrow_error():
