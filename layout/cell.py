@@ -14,6 +14,51 @@ class LayoutError(Exception):
     pass
 
 
+def via_pads(rules):
+    """Width and height of the Metal1 pad of a Via1, with its long side along x or along y."""
+    long = round(rules["V1.a"] + 2 * rules["V1.c1"], 3)
+    short = round(rules["V1.a"] + 2 * rules["V1.c"], 3)
+    return {"x": (long, short), "y": (short, long)}
+
+
+def via_access(boxes, width, rules):
+    """For each pad orientation, the ranges of x over which a Via1 can be centred so that its
+    Metal1 pad lies on the pin and keeps half a Metal1 space from both sides of the cell."""
+    d = rules.dbu
+    if not boxes:
+        raise LayoutError("a pin without shapes has no via access")
+    pin = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        if round(x1 - x0, 3) <= 0 or round(y1 - y0, 3) <= 0:
+            raise LayoutError(f"pin shape ({x0}, {y0}, {x1}, {y1}) is empty")
+        pin.insert(db.Box(d(x0), d(y0), d(x1), d(y1)))
+    pin.merge()
+    keep = d(rules["M1.b"] / 2)
+    access = {}
+    for orientation, (pad_width, pad_height) in via_pads(rules).items():
+        half_width, half_height = d(pad_width) // 2, d(pad_height) // 2
+
+        # Eroded one nanometre short, so that a pin exactly as wide as the pad keeps a sliver of
+        # centres, which the bounding boxes then give back.
+        centres = pin.sized(-(half_width - 1), -(half_height - 1), 2)
+        low, high = keep + half_width, d(width) - keep - half_width
+        ranges = []
+        for polygon in centres.each():
+            box = polygon.bbox()
+            left, right = max(box.left + 1, low), min(box.right - 1, high)
+            if left <= right:
+                ranges.append([left, right])
+        ranges.sort()
+        joined = []
+        for left, right in ranges:
+            if joined and left <= joined[-1][1]:
+                joined[-1][1] = max(joined[-1][1], right)
+            else:
+                joined.append([left, right])
+        access[orientation] = [(round(left / 1000, 3), round(right / 1000, 3)) for left, right in joined]
+    return access
+
+
 @dataclass
 class Diff:
     """A diffusion column, contacted in each row where a net is given. A contacted column before
@@ -886,7 +931,8 @@ class Cell:
         return self._label(net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     def signal_pin(self, net, x0, y0, x1, y1):
-        """A pin kept pin_margin inside both sides of the cell."""
+        """A pin kept pin_margin inside both sides of the cell, which holds the Metal1 pad of a
+        Via1 in at least one orientation."""
         if self.width is None:
             raise LayoutError(f"{self.name}: place the columns before the pins")
         if round(x0, 3) < self.pin_margin or round(x1, 3) > round(self.width - self.pin_margin, 3):
@@ -894,6 +940,11 @@ class Cell:
                               f"{self.pin_margin} um of a side")
         if round(x1 - x0, 3) <= 0 or round(y1 - y0, 3) <= 0:
             raise LayoutError(f"{self.name}: pin {net} is empty")
+        box = tuple(round(value, 3) for value in (x0, y0, x1, y1))
+        if not any(via_access([box], self.width, self.rules).values()):
+            pads = " or ".join(f"{w} by {h}" for w, h in via_pads(self.rules).values())
+            raise LayoutError(f"{self.name}: pin {net} of {round(x1 - x0, 3)} by {round(y1 - y0, 3)} um holds no "
+                              f"Via1 pad of {pads} um")
         self.signal_labels.append((net, *self.pin(net, x0, y0, x1, y1)))
 
     def _label(self, net, x, y):

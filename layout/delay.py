@@ -18,8 +18,8 @@ class Stage:
 def chain(name, stages, shared=(), input_pin="A", output_pin="X", rules=None):
     """Stage k alone is drawn source, gate, drain; a stage k in `shared` is drawn drain, gate and
     shares its source with stage k + 1 (drain, gate, source, gate, drain). The input of a shared
-    stage reaches back on a poly bar under its own drain, to the drain before it or, for the
-    first stage, to the input pin at the left edge."""
+    stage reaches back on a poly bar under its own drain to the drain before it, except for the
+    first stage, whose input contact and pin sit over the shared source between the two gates."""
     if any(k < 0 or k + 1 >= len(stages) for k in shared) or any(k + 1 in shared for k in shared):
         raise LayoutError(f"{name}: stages {sorted(shared)} can't share sources")
     cell = Cell(name, rules)
@@ -56,21 +56,26 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X", rules=None):
     half = r["Cnt.a"] / 2
     endcap = half + r["M1.c1"]
 
-    # The input contact of a shared first stage has its endcaps above and below, so that it keeps
-    # pin_margin from the left edge in the least width. A shared stage further on reaches back to
-    # the drain before it, and its diffusion starts a Metal1 space past that contact.
+    # A shared stage after the first reaches back to the drain before it, and its diffusion starts
+    # a Metal1 space past that contact. The output drain leaves room on its right for a pin that
+    # takes a via pad either way.
     reach = {}
     for index, (group, slots) in enumerate(groups):
         k = group[0]
         start = None
-        if len(group) == 2 and k == 0:
-            reach[k] = cell.snap(max(cell.pin_margin + half, r["Gat.b"] / 2 + r["Cnt.d"] + half))
-            start = reach[k] + half + r["M1.b"] - r["Cnt.c"]
-        elif len(group) == 2:
+        if len(group) == 2 and k:
             reach[k] = max(cell.x(f"drain{k - 1}"), cell.clear_of(names[k - 1][-1]))
             start = reach[k] + endcap + r["M1.b"] - r["Cnt.c"]
-        end = half + cell.pin_margin if index == len(groups) - 1 else 0.0
+        end = cell.pin_margin + 2 * cell.via_cap - half if index == len(groups) - 1 else 0.0
         cell.place([Break()] + slots if index else slots, start, end)
+
+    # input contact of a shared first stage on track high over the source, its poly pad a poly
+    # space from the second gate and its Metal1 a space from the first drain
+    if 0 in shared:
+        reach[0] = round(cell.columns[names[1][0]].left - r["Gat.b"] - r["Cnt.d"] - half, 3)
+        least = cell.snap(cell.x("drain0") + half + r["M1.b"] + endcap)
+        if reach[0] < least:
+            raise LayoutError(f"{name}: no room for the input contact between {names[0][-1]} and {names[1][0]}")
 
     for k in range(len(stages)):
         cell.strap(f"drain{k}")
@@ -85,21 +90,25 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X", rules=None):
             cell.gate_contact(names[k], x, "low")
             continue
 
-        cell.gate_contact(names[k], reach[k], "high", endcap="y" if k == 0 else "x")
+        cell.gate_contact(names[k], reach[k], "high")
 
         # the second gate's contact clears the first gate by a poly space
         x = cell.clear_of(names[k][-1])
         cell.gate_contact(names[k + 1], x, "low")
         cell.wire("low", cell.x(f"drain{k}"), x)
 
-    # input pin over both tracks, clear of the first drain
+    # input pin between the first two drains above the wire on track low, or over both tracks
+    # left of the first drain
     top = cell.tracks["high"] + half
     if 0 in shared:
-        right = reach[0] + half
-        top += r["M1.c1"]
+        left = cell.x("drain0") + half + r["M1.b"]
+        right = cell.x("drain1") - half - r["M1.b"]
+        bottom = cell.tracks["low"] + r["M1.a"] / 2 + r["M1.b"]
     else:
+        left = cell.pin_margin
         right = cell.x("drain0") - half - r["M1.b"]
-    cell.signal_pin(input_pin, cell.pin_margin, cell.tracks["low"] - half, right, top)
+        bottom = cell.tracks["low"] - half
+    cell.signal_pin(input_pin, left, bottom, right, top)
 
     # output pin over the last drain
     last = cell.columns[f"drain{len(stages) - 1}"]

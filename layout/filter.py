@@ -99,8 +99,12 @@ def filter_cell(name, sizes, input_pin="A", output_pin="X"):
     # pins
     right = min(cell.x("d3") - half, cell.snap(reach) - half - r["M1.c1"]) - r["M1.b"]
     cell.signal_pin(input_pin, cell.pin_margin, cell.tracks["low"] - half, right, cell.tracks["high"] + half)
+
+    # X grows left over the output gate until it takes a via pad either way
     last = cell.columns["output_drain"]
-    cell.signal_pin(output_pin, last.x - half, last.metal["n"][0], cell.width - cell.pin_margin, last.metal["p"][1])
+    right = round(cell.width - cell.pin_margin, 3)
+    left = min(last.x - half, round(right - 2 * cell.via_cap, 3))
+    cell.signal_pin(output_pin, left, last.metal["n"][0], right, last.metal["p"][1])
 
     cell.frame()
     return cell

@@ -17,7 +17,7 @@ MACRO isf_dly200_1
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.235 1.38 0.395 2.07 ;
+        RECT 0.52 1.72 1.26 2.02 ;
     END
   END A
   PIN X
@@ -26,7 +26,7 @@ MACRO isf_dly200_1
     ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.445 0.81 3.605 2.9 ;
+        RECT 3.05 0.81 3.605 2.9 ;
     END
   END X
   PIN VDD
@@ -49,16 +49,16 @@ MACRO isf_dly200_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.145 0.22 1.305 1.2 ;
-      RECT 2.935 0.22 3.095 1.07 ;
-      RECT 0.575 0.94 0.735 2.46 ;
-      RECT 1.835 0.94 1.995 2.46 ;
-      RECT 2.345 0.94 2.505 2.46 ;
-      RECT 0.735 1.38 1.465 1.54 ;
-      RECT 2.505 1.38 3.255 1.54 ;
-      RECT 1.995 1.86 2.155 2.02 ;
-      RECT 1.145 2.2 1.305 3.56 ;
-      RECT 2.935 2.3 3.095 3.56 ;
+      RECT 0.75 0.22 0.91 1.2 ;
+      RECT 2.54 0.22 2.7 1.07 ;
+      RECT 0.18 0.94 0.34 2.46 ;
+      RECT 1.44 0.94 1.6 2.46 ;
+      RECT 1.95 0.94 2.11 2.46 ;
+      RECT 0.34 1.38 1.07 1.54 ;
+      RECT 2.11 1.38 2.86 1.54 ;
+      RECT 1.6 1.86 1.76 2.02 ;
+      RECT 0.75 2.2 0.91 3.56 ;
+      RECT 2.54 2.3 2.7 3.56 ;
   END
 END isf_dly200_1
 

@@ -17,7 +17,7 @@ MACRO isf_dly400_1
       ANTENNAGATEAREA 0.039 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.235 1.38 0.395 2.07 ;
+        RECT 0.52 1.72 1.49 2.02 ;
     END
   END A
   PIN X
@@ -26,7 +26,7 @@ MACRO isf_dly400_1
     ANTENNADIFFAREA 0.476 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.925 0.81 4.085 2.9 ;
+        RECT 3.53 0.81 4.085 2.9 ;
     END
   END X
   PIN VDD
@@ -49,16 +49,16 @@ MACRO isf_dly400_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.145 0.22 1.305 1.2 ;
-      RECT 3.415 0.22 3.575 1.07 ;
-      RECT 0.575 0.94 0.735 2.46 ;
-      RECT 2.065 0.94 2.225 2.46 ;
-      RECT 2.575 0.94 2.735 2.46 ;
-      RECT 0.735 1.38 1.465 1.54 ;
-      RECT 2.735 1.38 3.735 1.54 ;
-      RECT 2.225 1.86 2.385 2.02 ;
-      RECT 1.145 2.2 1.305 3.56 ;
-      RECT 3.415 2.3 3.575 3.56 ;
+      RECT 0.75 0.22 0.91 1.2 ;
+      RECT 3.02 0.22 3.18 1.07 ;
+      RECT 0.18 0.94 0.34 2.46 ;
+      RECT 1.67 0.94 1.83 2.46 ;
+      RECT 2.18 0.94 2.34 2.46 ;
+      RECT 0.34 1.38 1.07 1.54 ;
+      RECT 2.34 1.38 3.34 1.54 ;
+      RECT 1.83 1.86 1.99 2.02 ;
+      RECT 0.75 2.2 0.91 3.56 ;
+      RECT 3.02 2.3 3.18 3.56 ;
   END
 END isf_dly400_1
 

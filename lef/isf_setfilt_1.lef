@@ -26,7 +26,7 @@ MACRO isf_setfilt_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.75 0.55 7.925 3.21 ;
+        RECT 7.635 0.55 7.925 3.21 ;
     END
   END X
   PIN VDD

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from layout.cell import Break, Cell, Diff, Gate, LayoutError
+from layout.cell import Break, Cell, Diff, Gate, LayoutError, via_access
 from layout.delay import Stage, chain
 from layout.rules import Rules
 
@@ -110,8 +110,8 @@ def signal_metal(cell):
             for text in texts.each() if text.string in ("A", "X")}
 
 
-# an output stage 0.02 um longer brings the X drain within the pin margin of the eighth site
-@pytest.mark.parametrize("shared, length, sites", [([0, 2], 0.13, 8), ([0, 2], 0.15, 9), ([], 0.13, None)])
+# an output stage of 0.40 um leaves eight sites too narrow for pin X to hold a via pad across x
+@pytest.mark.parametrize("shared, length, sites", [([0, 2], 0.39, 8), ([0, 2], 0.40, 9), ([], 0.13, None)])
 def test_chain_keeps_all_pin_metal_inside_the_pin_margin(shared, length, sites):
     stages = [Stage(0.15, 0.13, 0.15, 0.13), Stage(0.15, 0.25, 0.15, 0.25),
               Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, length, 0.84, length)]
@@ -208,12 +208,12 @@ def test_signal_pin_just_past_the_margin_fails():
     cell = inverter()
     margin = cell.pin_margin
     assert margin == 0.235
-    cell.signal_pin("A", margin, 1.4, 0.4, 1.6)
+    cell.signal_pin("A", margin, 1.4, 0.5, 1.7)
     with pytest.raises(LayoutError, match="within"):
-        cell.signal_pin("A", round(margin - GRID, 3), 1.4, 0.4, 1.6)
-    cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin, 3), 1.6)
+        cell.signal_pin("A", round(margin - GRID, 3), 1.4, 0.5, 1.7)
+    cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin, 3), 1.7)
     with pytest.raises(LayoutError, match="within"):
-        cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin + GRID, 3), 1.6)
+        cell.signal_pin("Y", 0.6, 1.4, round(cell.width - margin + GRID, 3), 1.7)
 
 
 def test_metal_joined_to_a_signal_pin_keeps_the_pin_margin():
@@ -225,13 +225,13 @@ def test_metal_joined_to_a_signal_pin_keeps_the_pin_margin():
         return cell
 
     margin = Cell("isf_test_1", RULES).pin_margin
-    inner = round(margin + 0.1, 3)
+    inner = round(margin + 0.05, 3)
     with_spur("A", inner, 0.5, (margin, 0.5)).merged()
     with pytest.raises(LayoutError, match="Metal1 of pin A spans"):
         with_spur("A", inner, 0.5, (round(margin - GRID, 3), 0.5)).merged()
 
     width = inverter().width
-    outer, inner = round(width - margin, 3), round(width - margin - 0.1, 3)
+    outer, inner = round(width - margin, 3), round(width - margin - 0.05, 3)
     left = round(outer - 0.3, 3)
     with_spur("Y", left, inner, (left, outer)).merged()
     with pytest.raises(LayoutError, match="Metal1 of pin Y spans"):
@@ -472,3 +472,108 @@ def test_pin_contact_just_past_a_diffusion_fails(rules, binding):
     assert cell.columns["a"].left == pytest.approx(limit)
     with pytest.raises(LayoutError, match="pin contact of A at x = 0.4 is .* from the diffusion of a"):
         pin_route(round(limit - GRID, 3), rules=rules)
+
+
+# Via1 pads of the tech LEF: 0.29 by 0.21 um (long across x) and 0.21 by 0.29 um (long across y)
+@pytest.mark.parametrize("width, height, across", [(0.29, 0.21, "x"), (0.21, 0.29, "y")])
+def test_via_access_at_the_pad_size_and_a_step_under(width, height, across):
+    other = "y" if across == "x" else "x"
+    access = via_access([(1.0, 1.0, 1.0 + width, 1.0 + height)], 3.0, RULES)
+    centre = round(1.0 + width / 2, 3)
+    assert access == {across: [(centre, centre)], other: []}
+    narrow = via_access([(1.0, 1.0, round(1.0 + width - GRID, 3), 1.0 + height)], 3.0, RULES)
+    short = via_access([(1.0, 1.0, 1.0 + width, round(1.0 + height - GRID, 3))], 3.0, RULES)
+    assert narrow[across] == [] and short[across] == []
+
+
+# the pad's own edge keeps M1.b / 2 = 0.09 um from either side of the cell
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_via_access_just_past_half_a_space_from_a_side(side):
+    def access(edge):
+        x0 = edge if side == "left" else round(3.0 - edge - 0.29, 3)
+        return via_access([(x0, 1.0, round(x0 + 0.29, 3), 1.21)], 3.0, RULES)["x"]
+
+    centre = 0.235 if side == "left" else 2.765
+    assert access(0.09) == [(centre, centre)]
+    assert access(round(0.09 - GRID, 3)) == []
+
+
+def test_via_access_takes_the_pin_as_one_shape():
+    stem, foot = (1.0, 1.0, 1.16, 1.6), (1.16, 1.0, 1.5, 1.21)
+    assert via_access([foot], 3.0, RULES)["x"] == [(1.305, 1.355)]
+    assert via_access([stem, foot], 3.0, RULES)["x"] == [(1.145, 1.355)]
+    assert via_access([foot, stem], 3.0, RULES)["x"] == [(1.145, 1.355)]
+    assert via_access([stem], 3.0, RULES) == {"x": [], "y": []}
+
+
+@pytest.mark.parametrize("boxes", [[], [(1.0, 1.0, 1.0, 1.5)], [(1.0, 1.5, 1.3, 1.2)]])
+def test_via_access_of_a_missing_or_empty_pin_fails(boxes):
+    with pytest.raises(LayoutError, match="no via access|is empty"):
+        via_access(boxes, 3.0, RULES)
+
+
+@pytest.mark.parametrize("width, height", [(0.21, 0.29), (0.29, 0.21)])
+def test_signal_pin_a_step_too_narrow_for_a_via_pad_fails(width, height):
+    x0 = 0.3
+    inverter().signal_pin("A", x0, 1.4, round(x0 + width, 3), round(1.4 + height, 3))
+    with pytest.raises(LayoutError, match="holds no Via1 pad"):
+        inverter().signal_pin("A", x0, 1.4, round(x0 + width - GRID, 3), round(1.4 + height, 3))
+    with pytest.raises(LayoutError, match="holds no Via1 pad"):
+        inverter().signal_pin("A", x0, 1.4, round(x0 + width, 3), round(1.4 + height - GRID, 3))
+
+
+def pin_boxes(cell):
+    texts = db.Texts(cell.top.begin_shapes_rec(cell.layout.layer(*RULES.layer("Metal1.text"))))
+    pins = list(region(cell, "Metal1.pin").merged().each())
+    boxes = {}
+    for text in texts.each():
+        if text.string not in ("VDD", "VSS"):
+            box = [p for p in pins if p.inside(text.position())][0].bbox()
+            boxes[text.string] = [tuple(round(v / 1000, 3) for v in (box.left, box.bottom, box.right, box.top))]
+    return boxes
+
+
+@pytest.mark.parametrize("script", ["isf_dly200_1", "isf_dly400_1", "isf_setfilt_1"])
+def test_shipped_pins_take_a_via_pad_either_way(script):
+    cell = __import__(f"layout.{script}", fromlist=["build"]).build()
+    boxes = pin_boxes(cell)
+    assert sorted(boxes) == ["A", "X"]
+    for net, shapes in boxes.items():
+        access = via_access(shapes, cell.width, RULES)
+        assert access["x"] and access["y"], net
+
+
+# The input contact's poly pad keeps Gat.b from the second gate, the A pin keeps M1.b from the
+# first two drains and from the wire on track low, and the cells keep their sites.
+@pytest.mark.parametrize("script, sites", [("isf_dly200_1", 8), ("isf_dly400_1", 9)])
+def test_input_pin_sits_at_its_spaces_between_the_first_two_gates(script, sites):
+    cell = __import__(f"layout.{script}", fromlist=["build"]).build()
+    assert cell.width == pytest.approx(sites * RULES.row("site_width"))
+    half = RULES["Cnt.a"] / 2
+    (x0, y0, x1, y1), = pin_boxes(cell)["A"]
+    assert x0 == pytest.approx(cell.x("drain0") + half + RULES["M1.b"])
+    assert x1 == pytest.approx(cell.x("drain1") - half - RULES["M1.b"])
+    assert y0 == pytest.approx(cell.tracks["low"] + RULES["M1.a"] / 2 + RULES["M1.b"])
+    assert y1 == pytest.approx(cell.tracks["high"] + half)
+    metal = region(cell, "Metal1").merged()
+    poly = region(cell, "GatPoly").merged()
+    assert metal.space_check(nm(RULES["M1.b"])).is_empty()
+    assert poly.space_check(nm(RULES["Gat.b"])).is_empty()
+    first, second = cell.columns["gate0_0"], cell.columns["gate1_0"]
+    track = nm(cell.tracks["high"])
+    contacts = [box for box in (shape.bbox() for shape in region(cell, "Cont").each())
+                if box.center().y == track and nm(first.right) <= box.center().x <= nm(second.left)]
+    assert len(contacts) == 1
+    assert contacts[0].right + nm(RULES["Cnt.d"] + RULES["Gat.b"]) == nm(second.left)
+
+
+# both first stages 0.30 um wide, the contact height, leave only Cnt.f beside each gate
+@pytest.mark.parametrize("width, fits", [(0.29, True), (0.30, False)])
+def test_input_contact_needs_room_between_the_first_two_gates(width, fits):
+    stages = [Stage(width, 0.13, width, 0.13), Stage(width, 0.25, width, 0.25),
+              Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, 0.13, 0.84, 0.13)]
+    if fits:
+        chain("isf_test_1", stages, shared=[0, 2])
+    else:
+        with pytest.raises(LayoutError, match="no room for the input contact"):
+            chain("isf_test_1", stages, shared=[0, 2])
