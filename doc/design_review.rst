@@ -157,15 +157,19 @@ the latch's Liberty and the second with its strike bench until they are built.
      - R is built (cells/isf_dlhq_rh_1.spice) and run on the extracted latch below. The strike
        bench is not built yet (isf:spec:latch_upsets in signoff/pending).
 
-Both cases were run on the extracted latch at the fast corner by ``python3
-study/latch_review.py`` on 2026-12-20, on the netlist that ``signoff extract`` wrote for
-commit 450dc72. D changing 100 ps before GATE falls (50% to 50%, either sense) was not taken by
-any part: int2, int5, int3, qi and Q all held the old value 0.5 ns and 5 ns after the edge. A
-strike of 1000 fC on int3 in hold, pulling it away from its value, with GATE rising 3 ns later
-and D equal to the stored value, moved Q by at most 0.3% of the supply with R, for either stored
-value and either shape. The same netlist without R (its six devices and their capacitors taken
-out of a scratch copy) left part 3 flipped when GATE rose, and Q moved by 99.9% of the supply
-with 0 stored and by 0.8% with 1 stored.
+Both cases were run on the extracted latch at the three corners by ``python3
+study/latch_review.py --corner CORNER`` on 2026-12-20 (commit 5b1ec1d), on the netlist that
+``signoff extract`` wrote for the committed latch. D changing 100 ps before GATE falls (50% to
+50%, either sense) was not taken by any part: int2, int5, int3, qi and Q all held the old value
+0.5 ns and 5 ns after the edge. A strike of 1000 fC on int3 in hold, pulling it away from its
+value, with GATE rising 3 ns later and D equal to the stored value, was judged as the upset row
+judges Q, from the moment the strike current falls below a tenth of its peak to 5 ns after GATE
+rises. With R, Q moved by at most 0.6% of the supply there (slow corner), for either stored
+value and either shape. During the strike itself Q moved further, by 4.6% to 9.4% of the supply
+from the strike's start, and came back before the judged window opened. The same netlist without
+R (its six devices and their capacitors taken out of a scratch copy) left part 3 flipped when
+GATE rose, and Q moved by 86% to 99.9% of the supply with 0 stored and by at most 0.8% after the
+strike with 1 stored.
 
 Review of the filter's rejection mechanism
 ------------------------------------------

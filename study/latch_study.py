@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-"""Sizing study of the hardened latch: the latch bench at the three corners, part 3 forced to
-the wrong value in hold, and the widest rejected pulse with the Schmitt trigger's feedback pair
-left out."""
+"""Sizing study of the hardened latch isf_dlhq_rh_1."""
 
 import argparse
+import datetime
 import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-# a study imports the benches, and they the layout generator
+# benches and layout generator
 sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("benches", "")]
 
 import delay  # noqa: E402
@@ -34,6 +33,7 @@ PORTS = "Q D GATE VDD VSS"
 FAST = "fast_1p32V_m40C"
 TYPICAL = "typ_1p20V_25C"
 
+# forced hold
 CLOSE = 2e-9
 FORCE_ON = 4e-9
 RELEASE = 9e-9
@@ -42,7 +42,7 @@ SWITCH = 10e-12
 REST_FRACTION = 0.05
 RESTORED_FRACTION = 0.1
 
-# the first sizing, from which every candidate differs: least devices except for these
+# first sizing, every other device at the least size
 LEAST = (0.15, 0.13)
 FIRST = {
     "XI3N": (0.15, 1.7), "XI3P": (0.15, 0.55),
@@ -52,108 +52,123 @@ FIRST = {
     "XON": (0.74, 0.13), "XOP": (1.12, 0.13),
 }
 
+# device groups
 WEAK = ("XI3N", "XI3P")
-STACK_N = ("XS1N", "XS2N")
-STACK_P = ("XS1P", "XS2P")
+STACK_NMOS = ("XS1N", "XS2N")
+STACK_PMOS = ("XS1P", "XS2P")
 FEEDBACK = ("XSFN", "XSFP")
-C_N = ("XC1N", "XC2N", "XCCN")
-C_P = ("XC1P", "XC2P", "XCCP")
-R_N = ("XR1N", "XR2N", "XRCN")
-R_P = ("XR1P", "XR2P", "XRCP")
+ELEMENT_NMOS = ("XC1N", "XC2N", "XCCN")
+ELEMENT_PMOS = ("XC1P", "XC2P", "XCCP")
+RESTORE_NMOS = ("XR1N", "XR2N", "XRCN")
+RESTORE_PMOS = ("XR1P", "XR2P", "XRCP")
+OUTPUT = ("XON", "XOP")
 
 
 def group(names, w, l):
     return {name: (w, l) for name in names}
 
 
-def weak(ln, lp):
-    return {"XI3N": (0.15, ln), "XI3P": (0.15, lp)}
+def weak(nmos_length, pmos_length):
+    return {"XI3N": (0.15, nmos_length), "XI3P": (0.15, pmos_length)}
 
 
+# groups A and B
 CANDIDATES = {
     "A0": {},
-    "A1": group(STACK_N, 0.15, 0.3),
-    "A2": {**group(STACK_N, 0.15, 0.13), **group(C_P, 1.0, 0.13)},
-    "A3": {**group(STACK_N, 0.15, 0.3), **group(C_P, 1.0, 0.13)},
-    "A4": {**group(STACK_N, 0.15, 0.5), **group(C_P, 1.0, 0.13)},
-    "A5": group(STACK_N, 0.15, 0.5),
-    "A6": group(STACK_N, 0.15, 0.8),
-    "B1": {**group(STACK_N, 0.15, 0.3), **group(C_P, 0.3, 0.13)},
-    "B2": {**group(STACK_N, 0.15, 0.5), **group(C_P, 0.3, 0.13)},
-    "B3": {**weak(1.2, 0.45), **group(STACK_N, 0.15, 0.3), **group(C_P, 0.3, 0.13)},
-    "B4": {**weak(1.2, 0.45), **group(STACK_N, 0.15, 0.3)},
-    "B5": {**weak(1.2, 0.45), **group(STACK_N, 0.15, 0.5), **group(C_P, 0.3, 0.13)},
-    "B6": {**weak(1.2, 0.45), **group(STACK_N, 0.15, 0.5)},
-    "B7": {**weak(0.8, 0.4), **group(STACK_N, 0.15, 0.3), **group(C_P, 0.3, 0.13)},
-    "B8": {**weak(0.8, 0.4), **group(STACK_N, 0.15, 0.3)},
-    "B9": {**weak(0.8, 0.4), **group(STACK_N, 0.15, 0.5), **group(C_P, 0.3, 0.13)},
-    "B10": {**weak(0.8, 0.4), **group(STACK_N, 0.15, 0.5)},
+    "A1": group(STACK_NMOS, 0.15, 0.3),
+    "A2": {**group(STACK_NMOS, 0.15, 0.13), **group(ELEMENT_PMOS, 1.0, 0.13)},
+    "A3": {**group(STACK_NMOS, 0.15, 0.3), **group(ELEMENT_PMOS, 1.0, 0.13)},
+    "A4": {**group(STACK_NMOS, 0.15, 0.5), **group(ELEMENT_PMOS, 1.0, 0.13)},
+    "A5": group(STACK_NMOS, 0.15, 0.5),
+    "A6": group(STACK_NMOS, 0.15, 0.8),
+    "B1": {**group(STACK_NMOS, 0.15, 0.3), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B2": {**group(STACK_NMOS, 0.15, 0.5), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B3": {**weak(1.2, 0.45), **group(STACK_NMOS, 0.15, 0.3), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B4": {**weak(1.2, 0.45), **group(STACK_NMOS, 0.15, 0.3)},
+    "B5": {**weak(1.2, 0.45), **group(STACK_NMOS, 0.15, 0.5), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B6": {**weak(1.2, 0.45), **group(STACK_NMOS, 0.15, 0.5)},
+    "B7": {**weak(0.8, 0.4), **group(STACK_NMOS, 0.15, 0.3), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B8": {**weak(0.8, 0.4), **group(STACK_NMOS, 0.15, 0.3)},
+    "B9": {**weak(0.8, 0.4), **group(STACK_NMOS, 0.15, 0.5), **group(ELEMENT_PMOS, 0.3, 0.13)},
+    "B10": {**weak(0.8, 0.4), **group(STACK_NMOS, 0.15, 0.5)},
 }
 
-# stack n 0.5, then the p stack, C-element and I3
-for ln in (0.8, 1.0):
-    for lp in (0.2, 0.3):
-        for suffix, (cp, cn) in zip("abc", ((0.3, 0.15), (0.3, 0.3), (0.45, 0.15))):
-            CANDIDATES[f"C{ln:g}-{lp:g}{suffix}".replace(".", "")] = {
-                **weak(ln, 0.4), **group(STACK_N, 0.15, 0.5), **group(STACK_P, 0.15, lp),
-                **group(C_P, cp, 0.13), **group(C_N, cn, 0.13)}
+# group C, pmos stack and C-element
+for nmos_length in (0.8, 1.0):
+    for pmos_length in (0.2, 0.3):
+        for suffix, (pmos_width, nmos_width) in zip("abc", ((0.3, 0.15), (0.3, 0.3), (0.45, 0.15))):
+            CANDIDATES[f"C{nmos_length:g}-{pmos_length:g}{suffix}".replace(".", "")] = {
+                **weak(nmos_length, 0.4), **group(STACK_NMOS, 0.15, 0.5), **group(STACK_PMOS, 0.15, pmos_length),
+                **group(ELEMENT_PMOS, pmos_width, 0.13), **group(ELEMENT_NMOS, nmos_width, 0.13)}
 
-# the feedback pair, then a shorter I3
-SETTLED = {**group(STACK_N, 0.15, 0.5), **group(STACK_P, 0.15, 0.2), **group(C_P, 0.45, 0.13), **group(C_N, 0.15, 0.13)}
-for ln in (0.6, 0.8):
+# groups D and E, feedback pair and shorter I3
+SETTLED = {**group(STACK_NMOS, 0.15, 0.5), **group(STACK_PMOS, 0.15, 0.2),
+           **group(ELEMENT_PMOS, 0.45, 0.13), **group(ELEMENT_NMOS, 0.15, 0.13)}
+for nmos_length in (0.6, 0.8):
     for length in (0.9, 0.5, 0.3, 0.13):
-        CANDIDATES[f"D{ln:g}-{length:g}".replace(".", "")] = {**weak(ln, 0.4), **SETTLED, **group(FEEDBACK, 0.15, length)}
-for ln, lp in ((0.4, 0.3), (0.3, 0.25)):
+        CANDIDATES[f"D{nmos_length:g}-{length:g}".replace(".", "")] = {
+            **weak(nmos_length, 0.4), **SETTLED, **group(FEEDBACK, 0.15, length)}
+for nmos_length, pmos_length in ((0.4, 0.3), (0.3, 0.25)):
     for length in (0.9, 1.5):
-        CANDIDATES[f"E{ln:g}-{length:g}".replace(".", "")] = {**weak(ln, lp), **SETTLED, **group(FEEDBACK, 0.15, length)}
+        CANDIDATES[f"E{nmos_length:g}-{length:g}".replace(".", "")] = {
+            **weak(nmos_length, pmos_length), **SETTLED, **group(FEEDBACK, 0.15, length)}
 
-# R wide enough to beat I3
-for ln, lp in ((0.4, 0.3), (0.6, 0.3), (0.8, 0.3)):
-    for wp in (0.3, 0.45, 0.6):
-        CANDIDATES[f"F{ln:g}-{wp:g}".replace(".", "")] = {**weak(ln, lp), **SETTLED, **group(R_P, wp, 0.13)}
+# group F, R against I3
+for nmos_length, pmos_length in ((0.4, 0.3), (0.6, 0.3), (0.8, 0.3)):
+    for pmos_width in (0.3, 0.45, 0.6):
+        CANDIDATES[f"F{nmos_length:g}-{pmos_width:g}".replace(".", "")] = {
+            **weak(nmos_length, pmos_length), **SETTLED, **group(RESTORE_PMOS, pmos_width, 0.13)}
 
-# S weaker still, against strikes that drive int3 past the rails
-STRUCK = {**SETTLED, **group(STACK_N, 0.15, 0.8), **group(STACK_P, 0.15, 0.3)}
-for ln, lp in ((0.6, 0.3), (0.4, 0.25), (0.4, 0.2), (0.3, 0.2)):
-    for wp in (0.45, 0.6):
-        CANDIDATES[f"G{ln:g}-{lp:g}-{wp:g}".replace(".", "")] = {**weak(ln, lp), **STRUCK, **group(R_P, wp, 0.13)}
+# group G, weaker S against strikes
+STRUCK = {**SETTLED, **group(STACK_NMOS, 0.15, 0.8), **group(STACK_PMOS, 0.15, 0.3)}
+for nmos_length, pmos_length in ((0.6, 0.3), (0.4, 0.25), (0.4, 0.2), (0.3, 0.2)):
+    for pmos_width in (0.45, 0.6):
+        CANDIDATES[f"G{nmos_length:g}-{pmos_length:g}-{pmos_width:g}".replace(".", "")] = {
+            **weak(nmos_length, pmos_length), **STRUCK, **group(RESTORE_PMOS, pmos_width, 0.13)}
 
-# or the C-element stronger
-for lp, cp, cn in ((0.2, 0.8, 0.3), (0.2, 0.8, 0.45), (0.2, 1.0, 0.3), (0.2, 1.0, 0.45), (0.3, 0.8, 0.3)):
-    CANDIDATES[f"H{lp:g}-{cp:g}-{cn:g}"] = {
-        **weak(0.6, 0.3), **SETTLED, **group(R_P, 0.6, 0.13), **group(STACK_P, 0.15, lp),
-        **group(C_P, cp, 0.13), **group(C_N, cn, 0.13)}
+# group H, stronger C-element
+for pmos_length, pmos_width, nmos_width in ((0.2, 0.8, 0.3), (0.2, 0.8, 0.45), (0.2, 1.0, 0.3), (0.2, 1.0, 0.45),
+                                            (0.3, 0.8, 0.3)):
+    CANDIDATES[f"H{pmos_length:g}-{pmos_width:g}-{nmos_width:g}"] = {
+        **weak(0.6, 0.3), **SETTLED, **group(RESTORE_PMOS, 0.6, 0.13), **group(STACK_PMOS, 0.15, pmos_length),
+        **group(ELEMENT_PMOS, pmos_width, 0.13), **group(ELEMENT_NMOS, nmos_width, 0.13)}
 
-# the output stage and the feedback pair, which load qi
-OUTPUT = ("XON", "XOP")
-STRONG = {**weak(0.6, 0.3), **SETTLED, **group(R_P, 0.6, 0.13), **group(C_P, 0.8, 0.13), **group(C_N, 0.45, 0.13)}
-for wn, wp in ((0.56, 0.84), (0.42, 0.63)):
+# group J, output stage and feedback pair
+STRONG = {**weak(0.6, 0.3), **SETTLED, **group(RESTORE_PMOS, 0.6, 0.13),
+          **group(ELEMENT_PMOS, 0.8, 0.13), **group(ELEMENT_NMOS, 0.45, 0.13)}
+for nmos_width, pmos_width in ((0.56, 0.84), (0.42, 0.63)):
     for length in (0.9, 1.5):
-        CANDIDATES[f"J{wn:g}-{length:g}"] = {**STRONG, "XON": (wn, 0.13), "XOP": (wp, 0.13), **group(FEEDBACK, 0.15, length)}
+        CANDIDATES[f"J{nmos_width:g}-{length:g}"] = {
+            **STRONG, "XON": (nmos_width, 0.13), "XOP": (pmos_width, 0.13), **group(FEEDBACK, 0.15, length)}
 
-# the strike on int3 alone: S stacks against the C-element, on I3 0.6/0.3 and R p 0.6
-for ln in (0.5, 0.8, 1.2):
-    for cp in (0.45, 0.8):
-        for lp in (0.2, 0.3, 0.4):
-            for cn in (0.15, 0.3):
-                if lp == 0.3 and (ln, cp) != (0.8, 0.45):
+# group K, S stacks against the C-element
+for nmos_length in (0.5, 0.8, 1.2):
+    for pmos_width in (0.45, 0.8):
+        for pmos_length in (0.2, 0.3, 0.4):
+            for nmos_width in (0.15, 0.3):
+                if pmos_length == 0.3 and (nmos_length, pmos_width) != (0.8, 0.45):
                     continue
-                candidate = {**weak(0.6, 0.3), **SETTLED, **group(R_P, 0.6, 0.13), **group(STACK_N, 0.15, ln),
-                             **group(STACK_P, 0.15, lp), **group(C_P, cp, 0.13), **group(C_N, cn, 0.13)}
+                candidate = {
+                    **weak(0.6, 0.3), **SETTLED, **group(RESTORE_PMOS, 0.6, 0.13),
+                    **group(STACK_NMOS, 0.15, nmos_length), **group(STACK_PMOS, 0.15, pmos_length),
+                    **group(ELEMENT_PMOS, pmos_width, 0.13), **group(ELEMENT_NMOS, nmos_width, 0.13)}
                 if candidate not in CANDIDATES.values():
-                    CANDIDATES[f"K{ln:g}-{cp:g}-{lp:g}-{cn:g}"] = candidate
+                    CANDIDATES[f"K{nmos_length:g}-{pmos_width:g}-{pmos_length:g}-{nmos_width:g}"] = candidate
 
-# I3 and R on the chosen C-element, S and output stage (I3 0.6/0.3 with R p 0.6 is J0.56-0.9)
+# group L, I3 and R on the chosen stages
 CHOSEN = {**STRONG, "XON": (0.56, 0.13), "XOP": (0.84, 0.13)}
-for ln, lp in ((0.6, 0.3), (0.45, 0.25), (0.4, 0.2), (0.3, 0.2), (0.3, 0.15)):
-    for wp in (0.45, 0.6):
-        if (ln, lp, wp) != (0.6, 0.3, 0.6):
-            CANDIDATES[f"L{ln:g}-{lp:g}-{wp:g}"] = {**CHOSEN, **weak(ln, lp), **group(R_P, wp, 0.13)}
+for nmos_length, pmos_length in ((0.6, 0.3), (0.45, 0.25), (0.4, 0.2), (0.3, 0.2), (0.3, 0.15)):
+    for pmos_width in (0.45, 0.6):
+        # I3 0.6/0.3 with R's pmos at 0.6 is J0.56-0.9
+        if (nmos_length, pmos_length, pmos_width) != (0.6, 0.3, 0.6):
+            CANDIDATES[f"L{nmos_length:g}-{pmos_length:g}-{pmos_width:g}"] = {
+                **CHOSEN, **weak(nmos_length, pmos_length), **group(RESTORE_PMOS, pmos_width, 0.13)}
 
-# I3 unbalanced: a short pmos sets the rejected positive pulse, a long nmos lets R restore 1
-for lp, wn in ((0.13, 0.15), (0.13, 0.3), (0.15, 0.15), (0.15, 0.3), (0.18, 0.15), (0.18, 0.3),
-               (0.13, 0.45), (0.13, 0.6), (0.14, 0.3), (0.14, 0.45)):
-    CANDIDATES[f"M{lp:g}-{wn:g}"] = {**CHOSEN, **weak(0.6, lp), **group(R_P, 0.6, 0.13), **group(R_N, wn, 0.13)}
+# group M, short I3 pmos and R's nmos
+for pmos_length, nmos_width in ((0.13, 0.15), (0.13, 0.3), (0.15, 0.15), (0.15, 0.3), (0.18, 0.15), (0.18, 0.3),
+                                (0.13, 0.45), (0.13, 0.6), (0.14, 0.3), (0.14, 0.45)):
+    CANDIDATES[f"M{pmos_length:g}-{nmos_width:g}"] = {
+        **CHOSEN, **weak(0.6, pmos_length), **group(RESTORE_PMOS, 0.6, 0.13), **group(RESTORE_NMOS, nmos_width, 0.13)}
 
 
 def instances(text):
@@ -181,8 +196,8 @@ def sized(text, sizes):
 
 
 def without_feedback(text):
-    """The netlist without the feedback pair of S, the two devices gated by qi with a terminal on
-    sn or sp. It works on the schematic and on an extracted netlist, whose devices are renamed."""
+    """The netlist without the feedback pair of S. The pair is found by its nets (gate on qi, a
+    terminal on sn or sp), because an extracted netlist renames its devices."""
     kept, dropped = [], 0
     for line in text.splitlines(keepends=True):
         words = line.split()
@@ -196,14 +211,13 @@ def without_feedback(text):
 
 
 def write_hold_deck(folder, cell, netlist, header, vdd, temp, stored):
-    ramp = latch.RAMP
     level = vdd if stored else 0.0
     values = {
         "stored": str(stored),
         **latch.deck_values(cell, netlist, header, vdd, temp),
         "half": number(vdd / 2),
         "close": number(CLOSE),
-        "closed": number(CLOSE + ramp),
+        "closed": number(CLOSE + latch.RAMP),
         "stored_v": number(level),
         "force_on": number(FORCE_ON),
         "forced": number(FORCE_ON + SWITCH),
@@ -224,8 +238,8 @@ HOLD_MEASURES = ("before_v", "high_v", "low_v", "back_s", "end3_v", "end6_v")
 
 
 def hold_figures(measures, vdd, stored):
-    """Q's largest move from its rail, as a fraction of the supply, from the moment part 3 is
-    forced to the end, and the time that part 3 takes to come back once it is released."""
+    """Q's largest move from its rail as a fraction of the supply, from the force to the end, and
+    the restore time in ps after the release, None where part 3 stays wrong."""
     rail = vdd if stored else 0.0
     if abs(measures["before_v"] - rail) > REST_FRACTION * vdd:
         raise BenchError(f"Q is at {measures['before_v']:.4g} V before part 3 is forced, not at its rail")
@@ -240,8 +254,8 @@ def hold_figures(measures, vdd, stored):
 
 
 def hold_check(cell, netlist, folder, vdd, temp, header):
-    """Excursion and restore time of both stored values, None where part 3 stays wrong. The
-    folder must hold the .spiceinit of delay.prepare()."""
+    """hold_figures() for each stored value. The folder must hold the .spiceinit of
+    delay.prepare()."""
     forced = folder / f"{cell}_forced.spice"
     forced.write_text(latch_review.with_ports(Path(netlist).read_text(), cell, ("int3", "int6")))
     result = {}
@@ -252,18 +266,20 @@ def hold_check(cell, netlist, folder, vdd, temp, header):
 
 
 def strikes(cell, netlist, folder, vdd, temp, header):
-    """Q's largest move after a 1000 fC strike on int3 of either shape with either value stored."""
+    """Q's largest moves, judged and whole, over 1000 fC strikes on int3 of either shape with
+    either value stored."""
     struck = folder / f"{cell}_struck.spice"
     struck.write_text(latch_review.with_ports(Path(netlist).read_text(), cell, ("int3",)))
-    return max(latch_review.strike(cell, struck, folder, vdd, temp, header, stored, shape)[0]
-               for stored in (0, 1) for shape in latch_review.SHAPES)
+    runs = [latch_review.strike(cell, struck, folder, vdd, temp, header, stored, shape)
+            for stored in (0, 1) for shape in latch_review.SHAPES]
+    return {"judged": max(run.judged for run in runs), "whole": max(run.whole for run in runs)}
 
 
 def describe(sizes):
-    def pair(n, p):
-        return f"n {sizes[n][0]:g}/{sizes[n][1]:g} p {sizes[p][0]:g}/{sizes[p][1]:g}"
-    return (pair(*WEAK), pair(STACK_N[0], STACK_P[0]), pair(*FEEDBACK), pair(C_N[0], C_P[0]), pair(R_N[0], R_P[0]),
-            pair(*OUTPUT))
+    def pair(nmos, pmos):
+        return f"n {sizes[nmos][0]:g}/{sizes[nmos][1]:g} p {sizes[pmos][0]:g}/{sizes[pmos][1]:g}"
+    return [pair(*WEAK), pair(STACK_NMOS[0], STACK_PMOS[0]), pair(*FEEDBACK), pair(ELEMENT_NMOS[0], ELEMENT_PMOS[0]),
+            pair(RESTORE_NMOS[0], RESTORE_PMOS[0]), pair(*OUTPUT)]
 
 
 def simulate(job):
@@ -274,7 +290,7 @@ def simulate(job):
     folder = FOLDER / label
     folder.mkdir(parents=True, exist_ok=True)
     text = SCHEMATIC.read_text()
-    result = {"name": label}
+    result = {"name": name}
     try:
         sizes = sizes_of(candidate, text)
         result["sizes"] = sizes
@@ -335,6 +351,7 @@ def kit_row(result):
     return (f"{result['name']}: dq_ps " + " ".join(f"{result[corner]['dq_ps']:.0f}" for corner in delay.CORNERS)
             + f", reject_ps {width(result['reject']['rise'])} {width(result['reject']['fall'])} (fast)"
             + f", transparent_energy_fj {typical['transparent_energy_fj']:.2f}, gate_energy_fj {typical['gate_energy_fj']:.2f}"
+            + f", gate_cap_ff {typical['gate_cap_ff']:.2f}"
             + f", edge_capture_ps {typical['edge_capture_ps']:.0f} (typical)")
 
 
@@ -342,34 +359,86 @@ def width(seconds):
     return f"<{setfilt.RAMP * 1e12:.0f}" if seconds is None else f"{seconds * 1e12:.0f}"
 
 
-def row(result):
-    name = result["name"]
+# table of candidates
+SIZE_HEADINGS = ("weak", "stack", "feedback", "C-element", "R", "output")
+FIGURE_HEADINGS = ("dq_typical", "dq_slow", "dq_fast", "reject_rise", "reject_fall", "bypass_rise", "bypass_fall",
+                   "transparent_fj", "gate_fj", "forced_%", "restore_ps", "strike_judged_%", "strike_whole_%")
+
+
+def headings(extracted):
+    return ["name", *SIZE_HEADINGS, *(["sites"] if extracted else []), *FIGURE_HEADINGS]
+
+
+def worst(result):
+    """The hold figures over every corner and stored value: Q's move with part 3 forced, the
+    restore time (None where part 3 stays wrong anywhere) and Q's moves after and through a
+    strike."""
+    holds = [result[corner]["hold"][stored] for corner in delay.CORNERS for stored in (0, 1)]
+    restores = [restore for _, restore in holds]
+    return {
+        "forced": max(excursion for excursion, _ in holds),
+        "restore": None if None in restores else max(restores),
+        "strike_judged": max(result[corner]["strike"]["judged"] for corner in delay.CORNERS),
+        "strike_whole": max(result[corner]["strike"]["whole"] for corner in delay.CORNERS),
+    }
+
+
+def row(result, extracted):
+    sizes = describe(result["sizes"]) if "sizes" in result else ["-"] * len(SIZE_HEADINGS)
+    sites = [str(result.get("sites", "-"))] if extracted else []
     if "error" in result:
-        return f"{name:12} {result['error']}"
-    weak_text, stack, feedback, element, restorer, output = describe(result["sizes"])
-    dq = [result[corner]["dq_ps"] for corner in delay.CORNERS]
+        return [result["name"], *sizes, *sites, *["-"] * len(FIGURE_HEADINGS)]
+
     typical = result[TYPICAL]
-    excursion = max(result[corner]["hold"][stored][0] for corner in delay.CORNERS for stored in (0, 1))
-    restores = [result[corner]["hold"][stored][1] for corner in delay.CORNERS for stored in (0, 1)]
-    restore = "stays" if None in restores else f"{max(restores):.0f}"
-    struck = max(result[corner]["strike"] for corner in delay.CORNERS)
+    hold = worst(result)
     reject, bypass = result["reject"], result["bypass"]
-    sites = f"{result['sites']:5d}" if "sites" in result else f"{'-':>5}"
-    return (f"{name:12} {weak_text:20} {stack:20} {feedback:20} {element:22} {restorer:22} {output:22} {sites} "
-            + " ".join(f"{value:6.0f}" for value in dq)
-            + f" {width(reject['rise']):>5} {width(reject['fall']):>5} {width(bypass['rise']):>5} {width(bypass['fall']):>5}"
-            + f" {typical['transparent_energy_fj']:6.2f} {typical['gate_energy_fj']:5.2f} {excursion * 100:5.1f} {restore:>6} {struck * 100:5.1f}")
+    return [
+        result["name"], *sizes, *sites,
+        *(f"{result[corner]['dq_ps']:.0f}" for corner in delay.CORNERS),
+        width(reject["rise"]), width(reject["fall"]), width(bypass["rise"]), width(bypass["fall"]),
+        f"{typical['transparent_energy_fj']:.2f}", f"{typical['gate_energy_fj']:.2f}",
+        f"{hold['forced'] * 100:.1f}",
+        "stays" if hold["restore"] is None else f"{hold['restore']:.0f}",
+        f"{hold['strike_judged'] * 100:.1f}", f"{hold['strike_whole'] * 100:.1f}",
+    ]
 
 
-HEADING = (f"{'name':12} {'weak':20} {'stack':20} {'feedback':20} {'C-element':22} {'R':22} {'output':22} {'sites':>5} {'dq_tt':>6} {'dq_ss':>6} {'dq_ff':>6}"
-           f" {'rise':>5} {'fall':>5} {'brise':>5} {'bfall':>5} {'e_tr':>6} {'e_gt':>5} {'q_%':>5} {'rst_ps':>6} {'hit_%':>5}")
+def aligned(cells, widths):
+    return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+
+def table(results, extracted):
+    """The candidates as an RST simple table, followed by the message of every candidate that
+    could not be run."""
+    lines = [headings(extracted)] + [row(result, extracted) for result in results]
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, aligned(lines[0], widths), rule, *(aligned(line, widths) for line in lines[1:]), rule]
+
+    failed = [result for result in results if "error" in result]
+    if failed:
+        text += ["", "These candidates could not be run:", ""]
+        for result in failed:
+            message = result["error"].replace("`", "'")
+            text.append(f"- {result['name']}: ``{message}``")
+    return "\n".join(text) + "\n"
+
+
+def provenance(argv):
+    """The first line of a written table: the command, the date and the commit."""
+    command = " ".join(["study/latch_study.py", *argv])
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    commit = f" at commit {described.stdout.strip()}" if described.returncode == 0 else ""
+    return f".. written by {command} on {datetime.date.today().isoformat()}{commit}\n"
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="candidates to run (default: all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--extracted", action="store_true", help="draw and extract each candidate")
+    parser.add_argument("--table", type=Path, help="also write the table to this RST file")
     parser.add_argument("--kit", action="store_true", help=f"run {KIT}, extracted, instead")
     args = parser.parse_args(argv)
     if args.kit:
@@ -382,13 +451,21 @@ def main(argv=None):
         return 1
     jobs = [(name, CANDIDATES[name], args.extracted) for name in args.names or CANDIDATES]
 
-    print(HEADING)
-    failed = False
+    # rows are printed as they come, at fixed widths
+    widths = [18 if heading == "name" else 23 if heading in SIZE_HEADINGS else len(heading)
+              for heading in headings(args.extracted)]
+    print(aligned(headings(args.extracted), widths), flush=True)
+    results = []
     with ProcessPoolExecutor(args.jobs) as pool:
-        for result in pool.map(simulate, jobs):
-            failed |= "error" in result
-            print(row(result), flush=True)
-    return 1 if failed else 0
+        # one job runs in this process, where tests can stand in for simulate()
+        for result in pool.map(simulate, jobs) if args.jobs > 1 else map(simulate, jobs):
+            results.append(result)
+            line = aligned(row(result, args.extracted), widths)
+            print(f"{line}  {result['error']}" if "error" in result else line, flush=True)
+
+    if args.table:
+        args.table.write_text(provenance(argv) + "\n" + table(results, args.extracted))
+    return 1 if any("error" in result for result in results) else 0
 
 
 if __name__ == "__main__":
