@@ -44,6 +44,13 @@ and 2 and stages 3 and 4 sharing a source, as the chosen cells are drawn, or lay
 the Schmitt candidates. B3 has no width because the filter layout holds a weak stage of one device
 a side only.
 
+The sites column was computed with the input stage as first drawn, with its contact at the left
+edge (see Input and output pins). With the redrawn input stage 47 of the 82 rows take one site
+fewer: A1, A2, A4, A6, O1 to O4, R1 to R3, W1, W8, W9, K2 to K5, I1, C1 to C7, D1, D8, E1 to E5,
+F4, F8, G1 to G6 and H1 to H6. The other rows, the Schmitt rows among them, keep their counts.
+The counts were taken on 2026-12-20 by drawing every candidate with the generator at commit
+dd75b5c and as it now is, and the candidates were not simulated again.
+
 ====  =======================  ==========================  ======================================  =======================  ====  =====  =========  =========  ========  =========
 name  input                    weak                        restoring                               output                   cols  sites  rise (ps)  fall (ps)  delay_ps  energy_fj
 ====  =======================  ==========================  ======================================  =======================  ====  =====  =========  =========  ========  =========
@@ -144,24 +151,27 @@ Findings
 Restoring stage
     The plain inverter beats the Schmitt trigger at every delay. At 446 ps the Schmitt costs 3.0
     fJ more (F9 against H4) and at 375 ps it costs 2.3 fJ more (B1 against A2), and it needs two
-    more gate columns and four more sites (F9 against H4). Its feedback devices oppose the input
-    stack for as long as the slow int2 lies between the two thresholds. Widening the restoring
-    inverter also adds energy (R1, R2, R3, G2).
+    more gate columns and five more sites (F9 against H4, four with the input stage as first
+    drawn). Its feedback devices oppose the input stack for as long as the slow int2 lies
+    between the two thresholds. Widening the restoring inverter also adds energy (R1, R2, R3,
+    G2).
 
 Restoring stage length
     Lengthening the restoring inverter to 0.2 to 0.5 um moves part of the delay out of the
     weak stage and saves energy and width. A 455 ps cell needs a 1.3 um weak stage with a short
-    restoring inverter (D1, 7.91 fJ, 11 sites) but only 0.65 um with a 0.45 um restoring
-    inverter (H4, 7.28 fJ, 10 sites). The weak stage gate is charged by the input inverter on
-    every edge, so its area costs energy in proportion to L. At equal delay the energy is
-    nearly flat for restoring lengths from 0.35 to 0.55 um (F4, F5, H3, H4), and longer
-    restoring stages part the rising and falling delays by 70 ps or more (D5, H3).
+    restoring inverter (D1, 7.91 fJ, 10 sites, 11 as first drawn) but only 0.65 um with a
+    0.45 um restoring inverter (H4, 7.28 fJ, 9 sites, 10 as first drawn). The weak stage gate is
+    charged by the input inverter on every edge, so its area costs energy in proportion to L.
+    At equal delay the energy is nearly flat for restoring lengths from 0.35 to 0.55 um (F4,
+    F5, H3, H4), and longer restoring stages part the rising and falling delays by 70 ps or
+    more (D5, H3).
 
 Weak stage
     Minimum width is best (W5 against W2). Length on the pmos buys more delay per fJ than
     length on the nmos (W4 against W3). A stacked weak stage gives about the same energy as
-    one column at the same delay (K4 against W8, F8 against D3) and is never narrower. K4 and
-    W8 both take 11 sites, and F8 takes 11 against 10 for D3. One column is used.
+    one column at the same delay (K4 against W8, F8 against D3) and is never narrower. K4, W8,
+    F8 and D3 all take 10 sites. As first drawn K4 and W8 took 11, and F8 took 11 against 10 for
+    D3. One column is used.
 
 Output stage
     The output width is the strongest lever on energy (O1 to O4), through the gate
@@ -195,20 +205,27 @@ The weak and restoring lengths were then moved on extracted netlists, with the i
 is drawn by layout/delay.py, extracted in a folder of its own and run by benches/delay.py at the
 typical corner. Two arrangements of the stages were drawn. In the first (shared 1), stages 2 and
 3 share a source and stages 1 and 4 stand alone, so the diffusion breaks twice. In the second
-(shared 0,2), stages 1 and 2 and stages 3 and 4 share a source, the diffusion breaks once and
-the input contact sits at the left edge, which saves one site for the shorter lengths of each
-class.
+(shared 0,2), stages 1 and 2 and stages 3 and 4 share a source and the diffusion breaks once,
+which saves one site for the shorter lengths of each class. When the table was made the input
+contact of this arrangement sat at the left edge. It now sits between the first two gates (see
+Input and output pins).
 
 Every signal pin, with all the Metal1 of its net, keeps 0.235 um from the left and right edges
 (half of V1.a, the V1.c1 endcap and half of M1.b), so that a Via1 that a router lands anywhere on
-the pin keeps half a Metal1 space from the cell beside it. That margin places the input contact
-and sets the right edge after the output drain. The table was made on 2026-12-19 by
-``python3 study/delay_extracted.py`` in three processes, each given a third of the names, which
-ran the 29 candidates below and the Schmitt candidates of the next section, with the generator
-as it now is. E1 and F1 are C3 and H4. For E1 to H5, an earlier run before the margin was drawn
+the pin keeps half a Metal1 space from the cell beside it. That holds only where the pin is wide
+enough for the via's Metal1 pad. As drawn for this table, the A pins of the arrangement with one
+break and the X pins of G1, G4 and H6 to H11 were not (0.16 to 0.19 um, drawn again at commit
+dd75b5c on 2026-12-20). The margin places the input contact of the arrangement with two breaks,
+and it placed that of the other arrangement when the table was made. It sets the right edge
+after the output drain. The table was made on 2026-12-19 by ``python3 study/delay_extracted.py``
+in three processes, each given a third of the names, which ran the 29 candidates below and the
+Schmitt candidates of the next section, with the generator as it was before the pins were
+redrawn. E1 and F1 are C3 and H4. For E1 to H5, an earlier run before the margin was drawn
 gave delays within 1.1 ps and energies within 0.08 fJ of these, but G2, G3, G5, H1, H4 and H5
 each took one site fewer then. H6 to H11 were added to find the 400 ps cells that fit 9 sites
-with the margin.
+with the margin. The sites column is that of the input stage as first drawn. With the redrawn
+input stage G2, G3 and G5 take 8 sites and H1 to H5 take 9, and the other rows keep their
+counts (drawn on 2026-12-20, not simulated again).
 
 ==== ====== ====== =========== ===== ========= ========= ======== =========
 name shared weak L restoring L sites rise (ps) fall (ps) delay_ps energy_fj
@@ -296,19 +313,23 @@ stage devices      isf_dly200_1 isf_dly400_1 net driven
 
 isf_dly200_1 is G1, at 227.4 ps and 6.65 fJ extracted, which is 3 ps under the middle of its
 class with edges 9 ps apart. G4 saves 0.07 fJ but sits 9 ps lower with edges 16 ps apart, and
-G2, G3 and G5 need a ninth site. isf_dly400_1 is H8, at 431.4 ps and 8.09 fJ, the slowest of the
-candidates that fit 9 sites (H6 to H11, whose weak and restoring lengths add up to 0.88 um or
-less), 31 ps above the lower end of its class with edges 31 ps apart. H11 saves 0.11 fJ but sits
-only 12 ps above the lower end. H1, the choice before the pin margin was drawn, now takes 10
-sites and draws 8.36 fJ. The arrangement with one break gives the same figures as the one with
-two within 5 ps and 0.06 fJ (G1 against E3, H1 against F3), so it is used for its site.
+G2, G3 and G5 needed a ninth site. isf_dly400_1 is H8, at 431.4 ps and 8.09 fJ, the slowest of
+the candidates that fitted 9 sites (H6 to H11, whose weak and restoring lengths add up to 0.88 um
+or less), 31 ps above the lower end of its class with edges 31 ps apart. H11 saves 0.11 fJ but
+sits only 12 ps above the lower end. H1, the choice before the pin margin was drawn, took 10
+sites with the margin and draws 8.36 fJ. The choice was made with the input stage as first
+drawn. With the redrawn input stage G2, G3 and G5 fit 8 sites and H1 to H5 fit 9, so they are
+candidates again, but they have not been run on the redrawn layout. The arrangement with one
+break gives the same figures as the one with two within 5 ps and 0.06 fJ (G1 against E3, H1
+against F3), so it is used for its site.
 
 Both cells draw well under their energy rows. The cells take the same area as the kit's
 neighbours, 8 sites (14.52 um2) and 9 sites (16.33 um2). study/kit_extracted.py extracts the
 neighbours from the kit's GDS and CDL with ``signoff extract`` and runs the same bench, so the
 comparison below is extracted against extracted at the typical corner. The kit figures were made
 on 2026-12-19 by ``python3 study/kit_extracted.py --jobs 3``, and the isf figures are those of
-the signoff run of 2026-12-19 (``signoff run signoff/isf.toml``).
+the signoff run of 2026-12-19 (``signoff run signoff/isf.toml``), with the input stage as first
+drawn.
 
 ==================== ======== =========
 cell                 delay_ps energy_fj
@@ -320,7 +341,8 @@ sg13g2_dlygate4sd3_1 407.8    21.80
 ==================== ======== =========
 
 The kit cells' delays lie under the isf classes, which are set at 200 and 400 ps, and the isf
-cells draw 48% and 63% less energy per transition.
+cells draw 48% and 63% less energy per transition. With the redrawn pins they draw 6.79 and
+8.25 fJ (see Input and output pins), 47% and 62% less than the kit cells.
 
 Tool note: the same signoff run reports the stretch rows dly200_area and dly400_area as missed,
 at 18.9648 and 21.072 um2 against 14.5152 and 16.3296 um2. signoff measures these rows at the
@@ -330,3 +352,75 @@ the same 18.9648 and 21.072 um2, because their boxes (-0.24 to 4.08 um and -0.24
 -0.22 to 4.17 um) equal those of the isf cells. The limits are the kit cells' boundary areas, which
 the isf cells meet. A stretch row that is missed is a note and not a failure, so no pending row
 holds it.
+
+Input and output pins
+---------------------
+
+Both cells were first drawn with the input contact at the left edge under pin A, and with A and
+X as wide as a contact's Metal1 (0.16 um). Each pin kept the 0.235 um margin, but none held
+the Metal1 pad of a Via1 (0.29 by 0.21 um in the tech LEF, with its long side along x or along
+y), so a via that a router places on such a pin spills its pad off the pin toward the cell's
+side. Beside a cell whose Metal1 comes close to the common edge, that pad breaks M1.b. In a
+routing probe of 2026-12-20 on commit dd75b5c (OpenROAD global and detailed routing of rows of
+isf and kit cells, checked with the kit's KLayout deck), vias on the A pin of isf_dly400_1 gave
+6 M1.b items against the cell on its left. The architecture asks for a pin that takes a Via1
+with its Metal1 pad anywhere on it, with the pad M1.b/2 inside the cell's sides. The generator
+therefore refuses a signal pin that holds no such pad in either orientation, and the pins were
+redrawn.
+
+In both cells the first two stages share a source (drain0, gate0_0, source0, gate1_0, drain1).
+The input contact is placed on track high between gate0_0 and gate1_0, over source0, with its
+poly pad Gat.b from gate1_0. A is a bar 0.30 um tall over that contact, M1.b from the straps of
+int1 and int2 on its left and right, from the int1 wire on track low below it and from the VDD
+contact of source0 above it. Nothing lies left of drain0, so the first diffusion starts at the
+row's least margin and every column moves 0.395 um left. X grows left to the output drain's
+strap. Both cells keep their 8 and 9 sites.
+
+The via ranges below are the x ranges of via centres over which the pad lies on the pin and keeps
+M1.b/2 from both sides, computed by ``via_access`` (layout/cell.py) on the LEF pin rectangles of
+commit dd75b5c and of the redrawn cells on 2026-12-20. No pin held a pad before.
+
+============ === ============== ============ ============= ============ ============== ==============
+cell         pin x before (um)  y before     x after       y after      via, pad along via, pad along
+                                                                        x              y
+============ === ============== ============ ============= ============ ============== ==============
+isf_dly200_1 A   0.235 to 0.395 1.38 to 2.07 0.52 to 1.26  1.72 to 2.02 0.665 to 1.115 0.625 to 1.155
+isf_dly200_1 X   3.445 to 3.605 0.81 to 2.90 3.05 to 3.605 0.81 to 2.90 3.195 to 3.46  3.155 to 3.50
+isf_dly400_1 A   0.235 to 0.395 1.38 to 2.07 0.52 to 1.49  1.72 to 2.02 0.665 to 1.345 0.625 to 1.385
+isf_dly400_1 X   3.925 to 4.085 0.81 to 2.90 3.53 to 4.085 0.81 to 2.90 3.675 to 3.94  3.635 to 3.98
+============ === ============== ============ ============= ============ ============== ==============
+
+The input contact needs room between the first two gates. When all four devices of the first
+two stages are 0.30 um wide or wider, as wide as a contact's diffusion, the gap beside each gate
+drops to Cnt.f. The generator then refuses the chain when gate0_0 is shorter than 0.15 um,
+because the input pad can't keep Gat.b from gate1_0 while its Metal1 keeps M1.b from the int1
+strap. With devices that wide, the contact of the second gate of any shared pair on track low
+also comes within M1.b of the next drain's strap when that gate is shorter than 0.15 um (0.16 um
+at 0.13 um), so such a chain is refused as well. The generator at commit dd75b5c drew that case
+with the M1.b fault. The studies' first two stages are at most 0.22 um wide, so neither limit
+applies to a candidate, and every candidate draws at the same width with and without the second
+limit.
+
+The redrawn pins cost a little delay and energy. A now runs over the poly of gate1_0 (int1) and
+beside the int2 strap. In the extracted isf_dly200_1, A is coupled to int1 by 0.30 fF (0.24 fF
+before) and to int2 by 0.07 fF (0.002 fF before), and X gains 0.07 fF to the supplies.
+
+============ =============== =============== ============== ================ ===============
+cell         corner          delay_ps before delay_ps after energy_fj before energy_fj after
+============ =============== =============== ============== ================ ===============
+isf_dly200_1 typ_1p20V_25C   227.44          230.46         6.648            6.791
+isf_dly200_1 slow_1p08V_125C 376.90          382.30         5.429            5.562
+isf_dly200_1 fast_1p32V_m40C 153.79          155.76         8.246            8.403
+isf_dly400_1 typ_1p20V_25C   431.42          435.20         8.091            8.247
+isf_dly400_1 slow_1p08V_125C 739.88          746.66         6.503            6.646
+isf_dly400_1 fast_1p32V_m40C 286.20          288.65         10.296           10.462
+============ =============== =============== ============== ================ ===============
+
+The before figures were made on 2026-12-20 by ``python3 benches/delay.py --cell CELL --netlist
+build/extracted/CELL.spice --corner CORNER`` in a scratch copy of commit dd75b5c, on the netlists
+that ``make all`` extracted there. The after figures were made on 2026-12-20 by
+``.venv/bin/python benches/delay.py`` with the same options and ``--dir`` set to a scratch run
+folder, on the netlists that ``make all`` extracted at commit 6518929. The extracted couplings
+above are read from the same two sets of netlists. Both cells stay inside their rows at the
+typical corner (230.46 ps and 6.79 fJ, 435.20 ps and 8.25 fJ), and signoff was not run for this
+section.

@@ -240,3 +240,78 @@ both families (F2 218.8 to 177.1 ps, G5 213.5 to 196.6 ps), the hysteresis of S 
 0.05 V between them, a 0.3 pF load raised the rejected width of both, and under the kit's
 mismatch models both rejected every one of 24 samples at 200 ps. Nothing was run on extracted
 netlists in that review.
+
+Review of the delay cells' pin access
+-------------------------------------
+
+A probe block through ORFS left two M1.b violations at isf_dly400_1's A pin, which was 0.16 um
+wide and took a Via1 with its Metal1 pad only with its centre at x 0.29 um or less, where the pad
+came within M1.b/2 of the cell's side. The redrawn input stage puts the input contact of both
+delay cells between the first two gates, over their shared source, and draws A as a bar 0.30 um
+tall over it (0.74 um long in isf_dly200_1 and 0.97 um in isf_dly400_1), which holds a Via1 pad
+of either orientation of the tech LEF. X of both delay cells and of isf_setfilt_1 is widened for
+the same reason, the cells keep 8 and 9 sites, and ``signal_pin`` refuses a pin that holds no
+Via1 pad. One reviewer who had no part in the arrangement read it, with a prototype in a scratch
+copy, before it was drawn. The reviewer swept 16,979 single Via1s over the new pins between kit
+neighbours through the kit's KLayout deck, and ran OpenROAD's detailed router on 224 instances
+at every Metal2 track phase: the new cells routed with no violation, where the old ones left 45
+router violations and 26 DRC items on the same placement. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - The generator refuses a chain whose first two stages are all 0.30 um wide or wider with a
+       first gate of 0.13 um (0.30/0.13 and 0.50/0.13 were drawn cleanly before), because the
+       input pad no longer fits between the first two gates.
+     - low
+     - None. No cell or study candidate uses such stages, and every candidate of the three
+       studies draws as before.
+     - tests/test_cell.py (refusal at the limit)
+   * - P2
+     - With the first two stages 0.30 to 0.50 um wide, a first gate of 0.15 or 0.20 um and a
+       second gate of 0.13 um, the int1 wire on track low ended 0.16 um from the strap of the
+       first drain, under M1.b (6 of 14 variants). The fault was there before the change.
+     - low
+     - ``chain`` refuses a shared pair whose second gate's contact on track low comes within M1.b
+       of the next drain's strap (all four devices 0.30 um or wider and a second gate under
+       0.15 um), for the first pair and the later ones, which had the same fault.
+     - tests/test_cell.py (0.15 um draws at M1.b, 0.14 um is refused, either pair)
+   * - P3
+     - The refusal of P1 was tested with equal widths only.
+     - low
+     - Unequal widths in both orders, n-only and p-only cases and a 0.15 um first gate are
+       tested, and all of them draw.
+     - tests/test_cell.py
+   * - P4
+     - ``signal_pin`` accepts a pin whose range of Via1 centres is one point (the latch's D and
+       GATE at x 0.34 um), so the check alone gives no via on a Metal2 track.
+     - low
+     - None in this change. A router run with the latch beside the new cells routed cleanly. The
+       two-row latch must take a Via1 on at least two Metal2 tracks per pin.
+     - not covered (the two-row latch)
+   * - P5
+     - ``signal_pin`` does not see the cell's own Metal2. Two horizontal Metal2 lanes of the
+       one-row latch cross Q, so a Via1 fits on Q only at y 1.485 um or below.
+     - low
+     - None in this change. The two-row latch draws no horizontal Metal2.
+     - not covered (the two-row latch)
+   * - P6
+     - The delay study's candidate tables give site counts drawn with the old input stage, and 47
+       of its 82 schematic rows lose a site with the new one.
+     - low
+     - The studies were not run again. doc/delay_study.rst says which rows changed and gives the
+       shipped cells' figures before and after.
+     - doc/delay_study.rst
+   * - P7
+     - The proposal left out the filter's reject_quiet_ps, the figure with the least margin
+       (setfilt_quiet, at least 200 ps).
+     - low
+     - It is 205.7 ps at the fast corner before and after the change.
+     - setfilt_quiet in ``signoff run``, and doc/filter_study.rst

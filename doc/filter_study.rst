@@ -278,8 +278,9 @@ Extraction
     The extracted cells reject 30% to 45% more than their schematics and draw 2.3 to 3.3 fJ more
     (K8 from 176 and 172 ps and 11.00 fJ to 232 and 219 ps and 13.33 fJ, G5 from 318 and 214 ps
     and 14.48 fJ to 445 and 309 ps and 17.76 fJ). Extraction adds the drawn junctions and
-    5.0 fF of wiring capacitance to the chosen cell (signoff's wiring_fF figure). I3 was therefore shortened on extracted netlists
-    (candidates J and K).
+    5.0 fF of wiring capacitance to the chosen cell (signoff's wiring_fF figure), 5.1 fF with
+    the redrawn X (the sum of the capacitors of the netlist extracted at commit 6518929). I3 was
+    therefore shortened on extracted netlists (candidates J and K).
 
 Bypass
     Without its feedback pair S still rejects about 90% of the clean width at the fast corner,
@@ -306,11 +307,13 @@ output      XNO, XPO                0.74/0.13 1.12/0.13
 =========== ======================= ========= =========
 
 The layout has 17 sites (8.16 um, 30.84 um2). Its input pin starts 0.235 um from the left edge
-and its output pin ends 0.235 um from the right edge, so a Via1 anywhere on a pin keeps half a
-Metal1 space from the neighbouring cell.
+and its output pin ends 0.235 um from the right edge, and each pin holds the Metal1 pad of a
+Via1, so a Via1 anywhere on a pin keeps half a Metal1 space from the neighbouring cell. X was
+first drawn too narrow for the pad and has been widened (see Input and output pins).
 
 The figures below come from ``signoff run signoff/isf.toml`` of 2026-12-19 on the extracted
-netlist, with the bypass figures from the same run's faults check.
+netlist, with the bypass figures from the same run's faults check. X was then as first drawn,
+and the figures of the redrawn cell are given in Input and output pins.
 
 =============== ======== ========= ============== ============== ========= ===============
 corner          delay_ps energy_fj reject_rise_ps reject_fall_ps reject_ps reject_quiet_ps
@@ -353,8 +356,47 @@ fast_1p32V_m40C reject_quiet_ps 205.7         under 166.7
 
 The kit cell rejects 201.8 ps at the typical corner but passes the narrowest positive pulse of
 the bench at the fast corner, so it is no filter for the specification. isf_setfilt_1 draws 39%
-less energy per transition at the typical corner and rejects at every corner. It is slower,
+less energy per transition at the typical corner (38% with the redrawn X, at 13.418 fJ) and
+rejects at every corner. It is slower,
 because its delay is what rejects, and it costs 17 sites against the kit cell's 9.
+
+Input and output pins
+---------------------
+
+The cell was first drawn with X 0.175 um wide (x 7.75 to 7.925 um), inside the 0.235 um pin
+margin but too narrow for the Metal1 pad of a Via1 (0.29 by 0.21 um in the tech LEF, with its
+long side along x or along y). A via that a router places on such a pin spills its pad off the
+pin toward the cell's side, and beside a cell whose Metal1 comes close to the common edge the pad
+breaks M1.b. The architecture asks for a pin that takes a Via1 with its Metal1 pad anywhere on
+it, with the pad M1.b/2 inside the cell's sides, and the generator now refuses a signal pin that
+holds no such pad in either orientation. X therefore grows left over the output gate to 0.29 um
+(x 7.635 to 7.925 um, y 0.55 to 3.21 um), 0.235 um from the output source straps. A pad long
+across x then fits at x 7.78 um only, and one long across y from x 7.74 to 7.82 um. The input
+stage is a plain inverter, and A (x 0.235 to 0.57 um) already took the pad both ways, so A is
+unchanged. The cell keeps its 17 sites. Every candidate of this study, and every Schmitt
+candidate of Delay cell study (section Schmitt trigger on extracted layouts), draws at the same
+width as before the change, and G3, whose 0.5 um stack the generator refuses, is refused
+in both (drawn on 2026-12-20 at commit dd75b5c and with the generator as it now is).
+
+The wider X adds 0.11 fF to the supplies in the extracted cell and moves the figures as below.
+
+=============== ======== ======== ========= ========= ========= ========= =============== ===============
+corner          delay_ps delay_ps energy_fj energy_fj reject_ps reject_ps reject_quiet_ps reject_quiet_ps
+                before   after    before    after     before    after     before          after
+=============== ======== ======== ========= ========= ========= ========= =============== ===============
+typ_1p20V_25C   687.08   687.88   13.327    13.418    341.8     343.8     322.3           322.3
+slow_1p08V_125C 1224.36  1225.73  10.624    10.698    636.7     638.7     599.6           599.6
+fast_1p32V_m40C 446.07   446.59   17.044    17.151    218.8     218.8     205.7           205.7
+=============== ======== ======== ========= ========= ========= ========= =============== ===============
+
+The before figures were made on 2026-12-20 by ``python3 benches/setfilt.py --cell isf_setfilt_1
+--netlist build/extracted/isf_setfilt_1.spice --corner CORNER`` in a scratch copy of commit
+dd75b5c, on the netlist that ``make all`` extracted there. The after figures were made on
+2026-12-20 by ``.venv/bin/python benches/setfilt.py`` with the same options and ``--dir`` set to
+a scratch run folder, on the netlist that ``make all`` extracted at commit 6518929. Every row of
+the specification still holds, with reject_quiet_ps, the closest to its row, unchanged at
+205.7 ps at the fast corner. The bypass figures were not run again, and signoff was not run for
+this section.
 
 Cross-checks
 ------------

@@ -92,8 +92,14 @@ def chain(name, stages, shared=(), input_pin="A", output_pin="X", rules=None):
 
         cell.gate_contact(names[k], reach[k], "high")
 
-        # the second gate's contact clears the first gate by a poly space
+        # The second gate's contact clears the first gate by a poly space. Once both stages are
+        # as wide as the contact's diffusion and the second gate is short, its Metal1 endcap
+        # comes within M1.b of the next drain's strap, so the chain is refused.
         x = cell.clear_of(names[k][-1])
+        space = round(cell.x(f"drain{k + 1}") - x - 2 * half - r["M1.c1"], 3)
+        if space < r["M1.b"]:
+            raise LayoutError(f"{name}: the {nets[k + 1]} contact on track low comes {space} um from the "
+                              f"drain{k + 1} strap, under M1.b {r['M1.b']} um")
         cell.gate_contact(names[k + 1], x, "low")
         cell.wire("low", cell.x(f"drain{k}"), x)
 

@@ -577,3 +577,67 @@ def test_input_contact_needs_room_between_the_first_two_gates(width, fits):
     else:
         with pytest.raises(LayoutError, match="no room for the input contact"):
             chain("isf_test_1", stages, shared=[0, 2])
+
+
+def first_pair(wn0, wp0, wn1, wp1, ln0=0.13, ln1=0.25):
+    return [Stage(wn0, ln0, wp0, ln0), Stage(wn1, ln1, wp1, ln1),
+            Stage(0.15, 0.15, 0.15, 0.15), Stage(0.56, 0.13, 0.84, 0.13)]
+
+
+def spaces_kept(cell):
+    cell.merged()
+    assert region(cell, "Metal1").merged().space_check(nm(RULES["M1.b"])).is_empty()
+    assert region(cell, "GatPoly").merged().space_check(nm(RULES["Gat.b"])).is_empty()
+
+
+# one device pair under 0.30 um, in either stage or either row, or a longer first gate keeps room
+@pytest.mark.parametrize("widths, ln0", [
+    ((0.30, 0.30, 0.29, 0.29), 0.13), ((0.29, 0.29, 0.30, 0.30), 0.13),
+    ((0.30, 0.29, 0.30, 0.29), 0.13), ((0.29, 0.30, 0.29, 0.30), 0.13),
+    ((0.30, 0.30, 0.30, 0.30), 0.15)], ids=["first", "second", "n", "p", "long"])
+def test_input_contact_fits_beside_a_narrower_stage_or_a_longer_first_gate(widths, ln0):
+    cell = chain("isf_test_1", first_pair(*widths, ln0=ln0), shared=[0, 2])
+    spaces_kept(cell)
+
+
+def strap_space(cell, k):
+    """Metal1 space from the contact on track low right of gate k to the strap of drain k + 1."""
+    y = nm(cell.tracks["low"])
+    metal = list(region(cell, "Metal1").merged().each())
+    x = contact_on(cell, "low", cell.columns[f"gate{k}_0"].right, cell.x(f"drain{k + 1}"))
+    ours = [p.bbox() for p in metal if p.inside(db.Point(nm(x), y))][0]
+    theirs = [p.bbox() for p in metal if p.inside(db.Point(nm(cell.x(f"drain{k + 1}")), y))][0]
+    return (theirs.left - ours.right) / 1000
+
+
+# Stages 0.30 um wide put the second gate's contact on track low 0.16 um from the next drain's
+# strap when that gate is 0.13 um long. Gate lengths step by 0.01 um because the gates are
+# centred on the grid.
+@pytest.mark.parametrize("pair", [0, 2])
+@pytest.mark.parametrize("length, fits", [(0.15, True), (0.14, False)])
+def test_second_gate_contact_keeps_m1_b_from_the_next_strap(pair, length, fits):
+    wide = [Stage(0.30, 0.15, 0.30, 0.15), Stage(0.30, length, 0.30, length)]
+    narrow = [Stage(0.15, 0.13, 0.15, 0.13), Stage(0.15, 0.25, 0.15, 0.25)]
+    stages = wide + narrow[:1] + [Stage(0.56, 0.13, 0.84, 0.13)] if pair == 0 else narrow + wide
+    if fits:
+        cell = chain("isf_test_1", stages, shared=[0, 2])
+        assert strap_space(cell, pair) == RULES["M1.b"]
+        spaces_kept(cell)
+    else:
+        with pytest.raises(LayoutError, match=f"int{pair + 1} contact on track low comes 0.17 um from the drain{pair + 1}"):
+            chain("isf_test_1", stages, shared=[0, 2])
+
+
+@pytest.mark.parametrize("widths, fits", [
+    ((0.295, 0.30, 0.30, 0.30), True), ((0.30, 0.295, 0.30, 0.30), True),
+    ((0.30, 0.30, 0.295, 0.30), True), ((0.30, 0.30, 0.30, 0.295), True),
+    ((0.30, 0.30, 0.30, 0.30), False)])
+def test_second_gate_contact_refused_only_with_all_four_devices_wide(widths, fits):
+    stages = first_pair(*widths, ln0=0.15, ln1=0.13)
+    if fits:
+        cell = chain("isf_test_1", stages, shared=[0, 2])
+        assert strap_space(cell, 0) > RULES["M1.b"]
+        spaces_kept(cell)
+    else:
+        with pytest.raises(LayoutError, match="int1 contact on track low comes 0.16 um from the drain1 strap"):
+            chain("isf_test_1", stages, shared=[0, 2])
