@@ -189,8 +189,8 @@ class Cell:
 
         # Metal2 lanes: one over each track, then more a via pitch apart toward the rails for as
         # long as a via's Metal1 pad keeps M1.e from the rail
-        self.via_pad = round(r["V1.a"] + 2 * r["V1.c"], 3)
-        self.via_cap = round(r["V1.a"] / 2 + r["V1.c1"], 3)
+        long, self.via_pad = via_pads(r)["x"]
+        self.via_cap = round(long / 2, 3)
         self.via_reach = round(r["V1.a"] / 2 + r["Mn.c1"], 3)
         pitch = self.snap(max(r["Mn.a"] + r["Mn.b"], r["V1.a"] + r["V1.b"]))
         self.lanes = dict(self.tracks)

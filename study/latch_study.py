@@ -243,7 +243,7 @@ def hold_figures(measures, vdd, stored):
     rail = vdd if stored else 0.0
     if abs(measures["before_v"] - rail) > REST_FRACTION * vdd:
         raise BenchError(f"Q is at {measures['before_v']:.4g} V before part 3 is forced, not at its rail")
-    excursion = max(abs(measures["high_v"] - rail), abs(measures["low_v"] - rail)) / vdd
+    excursion = latch_review.move(measures["high_v"], measures["low_v"], rail, vdd)
 
     # int3 holds D and int6 its inverse
     restored = (abs(measures["end3_v"] - rail) < RESTORED_FRACTION * vdd
