@@ -10,7 +10,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT := $(wildcard layout/*.py) layout/sg13g2_rules.toml
 
-.PHONY: all cells extract test pytest signoff clean
+.PHONY: all cells extract test pytest signoff compare clean
 .DELETE_ON_ERROR:
 
 all: cells extract
@@ -34,6 +34,10 @@ signoff:
 test: pytest
 	$(MAKE) all
 	$(MAKE) signoff
+
+# the strike bench on the kit's latch beside the library's, for the datasheet; CI does not run it
+compare: build/extracted/isf_dlhq_rh_1.spice | $(PYTHON_READY)
+	$(PYTHON) study/hardening.py --jobs 3
 
 # the packages that the project imports, made on first use and again when the list changes
 $(PYTHON_READY): requirements.txt

@@ -2,7 +2,6 @@
 """Reruns the closing-edge race and the int3 strike of the second design review on a latch netlist."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("be
 
 import delay  # noqa: E402
 import latch  # noqa: E402
+from latch_seu import decayed_after, level, move, peak_current, with_ports  # noqa: E402
 from delay import BenchError, number  # noqa: E402
 
 STUDY = Path(__file__).resolve().parent
@@ -37,7 +37,6 @@ OPEN_FOR = 2e-9
 AFTER_OPEN = 5e-9
 CHARGE = 1000e-15
 SHAPES = {"fast": (5e-12, 50e-12), "slow": (20e-12, 200e-12)}
-DECAYED = 0.1
 CHARGE_TOLERANCE = 0.02
 
 # a copy without R drops every device and capacitor on these nets, which only R has
@@ -55,30 +54,6 @@ class Strike(NamedTuple):
     int3_at_open: float
 
 
-def peak_current(charge, rise, fall):
-    """I0 of I0 (exp(-t/tf) - exp(-t/tr)), whose integral is I0 (tf - tr)."""
-    if not 0 < rise < fall:
-        raise BenchError(f"a strike needs 0 < tr < tf, got tr {rise} s and tf {fall} s")
-    return charge / (fall - rise)
-
-
-def decayed_after(rise, fall, fraction=DECAYED):
-    """Time from the strike's start until its current has fallen below `fraction` of its peak."""
-    def shape(t):
-        return math.exp(-t / fall) - math.exp(-t / rise)
-
-    top = math.log(fall / rise) * rise * fall / (fall - rise)
-    low, high = top, top + 50 * fall
-    target = fraction * shape(top)
-    for _ in range(200):
-        middle = (low + high) / 2
-        if shape(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return high
-
-
 def without_nets(text, nets):
     kept, devices = [], 0
     for line in text.splitlines(keepends=True):
@@ -92,27 +67,6 @@ def without_nets(text, nets):
     if devices != R_DEVICES:
         raise BenchError(f"R should be {R_DEVICES} devices on {', '.join(nets)}, found {devices}")
     return "".join(kept)
-
-
-def with_ports(text, cell, nets):
-    """The netlist with inner nets added to the end of the cell's port list."""
-    pattern = re.compile(rf"^(\.subckt\s+{cell}\s[^\n]*)$", flags=re.M | re.I)
-    if len(pattern.findall(text)) != 1:
-        raise BenchError(f"no single .subckt {cell} line in the netlist")
-    return pattern.sub(lambda match: match.group(1) + " " + " ".join(nets), text)
-
-
-def level(value, vdd):
-    """Logic value of a node voltage, or None between a tenth and nine tenths of the supply."""
-    if value < 0.1 * vdd:
-        return 0
-    if value > 0.9 * vdd:
-        return 1
-    return None
-
-
-def move(high, low, rail, vdd):
-    return max(abs(high - rail), abs(low - rail)) / vdd
 
 
 def race(cell, netlist, folder, vdd, temp, header, sense):

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 from pathlib import Path
@@ -68,31 +67,6 @@ def run_strike(tmp_path, stored=1, shape="slow"):
 
 def run_race(tmp_path, sense):
     return latch_review.race("cell", tmp_path / "cell.spice", tmp_path, VDD, 25, tmp_path / "models.spice", sense)
-
-
-# strike source
-
-@pytest.mark.parametrize("rise, fall", [(5e-12, 50e-12), (20e-12, 200e-12)])
-def test_peak_current_gives_the_charge(rise, fall):
-    peak = latch_review.peak_current(1000e-15, rise, fall)
-    # the integral of I0 (exp(-t/tf) - exp(-t/tr)) from 0 to infinity
-    assert peak * (fall - rise) == pytest.approx(1000e-15)
-
-
-@pytest.mark.parametrize("rise, fall", [(50e-12, 5e-12), (20e-12, 20e-12), (0.0, 50e-12)])
-def test_strike_shape_out_of_order_fails(rise, fall):
-    with pytest.raises(delay.BenchError, match="tr < tf"):
-        latch_review.peak_current(1000e-15, rise, fall)
-
-
-@pytest.mark.parametrize("rise, fall", [(5e-12, 50e-12), (20e-12, 200e-12)])
-def test_judging_starts_where_the_current_falls_below_a_tenth(rise, fall):
-    def shape(t):
-        return math.exp(-t / fall) - math.exp(-t / rise)
-    top = max(shape(k * 1e-14) for k in range(1, 100000))
-    moment = latch_review.decayed_after(rise, fall)
-    assert shape(moment) == pytest.approx(0.1 * top, rel=1e-6)
-    assert shape(moment - 1e-12) > 0.1 * top > shape(moment + 1e-12)
 
 
 # strike charge
@@ -221,13 +195,6 @@ def test_copy_without_r_fails_on_seven_devices():
     extra = "XR3P r2p int4 r1p VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1\n.ends"
     with pytest.raises(delay.BenchError, match="found 7"):
         latch_review.without_nets(SCHEMATIC.replace(".ends", extra), latch_review.R_NETS)
-
-
-# logic levels
-
-@pytest.mark.parametrize("value, logic", [(0.099 * VDD, 0), (0.101 * VDD, None), (0.899 * VDD, None), (0.901 * VDD, 1)])
-def test_levels_within_a_tenth_of_a_rail(value, logic):
-    assert latch_review.level(value, VDD) == logic
 
 
 # failed ngspice runs

@@ -17,7 +17,8 @@ The layouts are drawn by Python scripts on klayout.db (layout/), which read ever
 one table of the kit's rule values (layout/sg13g2_rules.toml). The LEF abstracts in lef/ are
 written from the drawn layouts and committed. The sizing of the delay cells is recorded in
 doc/delay_study.rst, that of the transient filter in doc/filter_study.rst, that of the hardened
-latch in doc/latch_study.rst, and the reviews of the design in doc/design_review.rst.
+latch in doc/latch_study.rst, its strike bench and output-stage study in doc/hardening.rst, and
+the reviews of the design in doc/design_review.rst.
 
 The benches in benches/ measure the cells on their extracted netlists, as signoff runs them, or
 standalone:
@@ -25,6 +26,7 @@ standalone:
     python3 benches/delay.py --cell isf_dly200_1 --netlist build/extracted/isf_dly200_1.spice --corner typ_1p20V_25C
     python3 benches/setfilt.py --netlist build/extracted/isf_setfilt_1.spice --corner fast_1p32V_m40C
     python3 benches/latch.py --cell isf_dlhq_rh_1 --netlist build/extracted/isf_dlhq_rh_1.spice --corner slow_1p08V_125C
+    python3 benches/latch_seu.py --netlist build/extracted/isf_dlhq_rh_1.spice --corner typ_1p20V_25C --jobs 4
 
 The sizing studies in study/ run the same benches on candidate sizings and on the kit's
 neighbouring cells, and the documents in doc/ record their results. signoff does not run them.
