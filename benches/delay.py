@@ -175,12 +175,11 @@ def prepare(netlist, folder, process=None, header=None):
     return netlist, folder, header
 
 
-def ngspice(deck, names):
-    """Runs one deck in its own folder and returns the measures that it must print."""
-    folder = deck.parent
+def ngspice_output(deck):
+    """Runs one deck in its own folder, keeps its log beside it and returns what it printed."""
     log = deck.with_suffix(".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found on PATH") from None
@@ -188,10 +187,16 @@ def ngspice(deck, names):
     if result.returncode != 0:
         tail = "\n".join(result.stderr.strip().splitlines()[-5:])
         raise BenchError(f"ngspice failed with exit code {result.returncode} on {deck}\n{tail}")
+    return result.stdout
+
+
+def ngspice(deck, names):
+    """Runs one deck in its own folder and returns the measures that it must print."""
+    output = ngspice_output(deck)
     try:
-        return parse_measures(result.stdout, names)
+        return parse_measures(output, names)
     except BenchError as error:
-        raise BenchError(f"{error} (log in {log})") from None
+        raise BenchError(f"{error} (log in {deck.with_suffix('.log')})") from None
 
 
 def run(cell, netlist, folder, vdd, temp, process=None, header=None):

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -359,7 +358,7 @@ class Bench:
         def one(item):
             batch, name = item
             deck = self.deck(batch, name)
-            return parse_batch(ngspice_text(deck), batch)
+            return parse_batch(delay.ngspice_output(deck), batch)
 
         if self.jobs == 1:
             parts = [one(item) for item in zip(batches, names)]
@@ -367,20 +366,6 @@ class Bench:
             with ThreadPoolExecutor(self.jobs) as pool:
                 parts = list(pool.map(one, zip(batches, names)))
         return [result for part in parts for result in part]
-
-
-def ngspice_text(deck):
-    """Runs a batch deck in its own folder and returns what it printed."""
-    log = deck.with_suffix(".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found on PATH") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join(result.stderr.strip().splitlines()[-5:])
-        raise BenchError(f"ngspice failed with exit code {result.returncode} on {deck}\n{tail}")
-    return result.stdout
 
 
 # runs

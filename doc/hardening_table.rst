@@ -1,4 +1,4 @@
-.. written by study/hardening.py from the strike bench runs of ``study/hardening.py --jobs 3`` on 2026-12-20 at commit cb89b12-dirty
+.. written by study/hardening.py from the strike bench runs of ``study/hardening.py --jobs 3`` on 2026-12-20 at commit a2e98cd
 
 Critical charge in fC per node, with the corner and the stored value at the head of each
 column. For a node of a storage loop the criterion is that loop left flipped at the next GATE
@@ -28,7 +28,7 @@ isf_dlhq_rh_1  S and C-elements  sp       sp       205    1000   345     1000   
 isf_dlhq_rh_1  S and C-elements  sn       sn       1000   1000   1000    1000    1000    1000
 isf_dlhq_rh_1  S and C-elements  c1n      c1n      39     1000   53      1000    40      1000
 isf_dlhq_rh_1  S and C-elements  c1p      c1p      622    62     1000    58      598     55
-isf_dlhq_rh_1  S and C-elements  c2n      c2n      13     1000   10      895     17      1000
+isf_dlhq_rh_1  S and C-elements  c2n      c2n      13     1000   10      928     17      1000
 isf_dlhq_rh_1  S and C-elements  c2p      c2p      28     15     23      12      34      20
 isf_dlhq_rh_1  S and C-elements  r1n      r1n      1000   1000   1000    1000    1000    1000
 isf_dlhq_rh_1  S and C-elements  r1p      r1p      1000   1000   1000    1000    1000    1000
@@ -60,8 +60,8 @@ and wall_s is the time of the run in seconds.
 =============  ===============  ======  ==============  ============  ============  ===============  ==========  =======  ======
 cell           corner           upsets  q_transient_ps  latent_flips  restore_ps    unrestored_nets  pin_upsets  strikes  wall_s
 =============  ===============  ======  ==============  ============  ============  ===============  ==========  =======  ======
-sg13g2_dlhq_1  typ_1p20V_25C    92      3320            0             not searched  not searched     8           535      275
-isf_dlhq_rh_1  typ_1p20V_25C    23      1280            154           1060          0                8           981      1499
-isf_dlhq_rh_1  slow_1p08V_125C  50      1580            132           1180          0                8           979      1445
-isf_dlhq_rh_1  fast_1p32V_m40C  23      1064            146           980           0                8           966      1355
+sg13g2_dlhq_1  typ_1p20V_25C    92      3313            0             not searched  not searched     8           535      157
+isf_dlhq_rh_1  typ_1p20V_25C    23      1286            155           1060          0                8           981      1039
+isf_dlhq_rh_1  slow_1p08V_125C  50      1569            132           1190          0                8           979      1034
+isf_dlhq_rh_1  fast_1p32V_m40C  23      1061            146           990           0                8           966      988
 =============  ===============  ======  ==============  ============  ============  ===============  ==========  =======  ======

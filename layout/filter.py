@@ -18,21 +18,22 @@ class FilterSizes:
     output: Stage
 
 
-def feedback_pair(cell, gate, middle):
+def feedback_pair(cell, gate, middle, suffix=""):
     """The Schmitt trigger's feedback pair in a diffusion of its own, with sn and sp run beside the
     rails to the middle column of the input stacks. Its p contact is shifted right so that the VDD
-    and VSS straps pass each other."""
+    and VSS straps pass each other. `suffix` names the columns and nets of one copy of S."""
     r = cell.rules
+    inner, outer = f"feedback_inner{suffix}", f"feedback_outer{suffix}"
     cell.place([
         Break(),
-        Diff("feedback_inner", n="sn", p="sp"),
+        Diff(inner, n=f"sn{suffix}", p=f"sp{suffix}"),
         gate,
-        Diff("feedback_outer", n="VDD", p="VSS", shift=r["Cnt.a"] + r["M1.b"]),
+        Diff(outer, n="VDD", p="VSS", shift=r["Cnt.a"] + r["M1.b"]),
     ])
-    cell.rail_strap("feedback_outer", "n")
-    cell.rail_strap("feedback_outer", "p")
-    cell.outer_wire("n", middle, "feedback_inner")
-    cell.outer_wire("p", middle, "feedback_inner")
+    cell.rail_strap(outer, "n")
+    cell.rail_strap(outer, "p")
+    cell.outer_wire("n", middle, inner)
+    cell.outer_wire("p", middle, inner)
 
 
 def filter_cell(name, sizes, input_pin="A", output_pin="X"):

@@ -59,45 +59,39 @@ PARTS = [
 GATE_P = "high"
 
 
-def build(sizes=SIZES, name="isf_dlhq_rh_1"):
-    cell = Cell(name)
-    r = cell.rules
-    half = r["Cnt.a"] / 2
+def sized_gate(sizes, name, label, devices, net, **options):
+    """A gate column of the n and p device named in `devices`, at their sizes."""
+    try:
+        (wn, ln), (wp, lp) = (sizes[device] for device in devices)
+    except KeyError as error:
+        raise LayoutError(f"{name}: no size for {error.args[0]}") from None
+    return Gate(label, net, wn, ln, wp, lp, **options)
 
-    def gate(label, devices, net, **options):
-        try:
-            (wn, ln), (wp, lp) = (sizes[device] for device in devices)
-        except KeyError as error:
-            raise LayoutError(f"{name}: no size for {error.args[0]}") from None
-        return Gate(label, net, wn, ln, wp, lp, **options)
 
-    def part(tag, devices, nets, lanes):
-        clock = nets["clock"]
-        slots = [
-            Diff(f"{tag}_clock", n=clock, p=clock, lanes=(lanes["clock_n"], lanes["clock_p"])),
-            gate(f"{tag}_clock_inverter", devices["clock"], "GATE", taps={"high": GATE_P}),
-            Diff(f"{tag}_source", n="VSS", p="VDD"),
-            gate(f"{tag}_input", devices["input"], "D"),
-            Diff(f"{tag}_input_drain", n=nets["input"], p=nets["input"]),
-            gate(f"{tag}_pass", devices["pass"], "GATE", pnet=clock, taps={"high": lanes["clock_p"]}),
-            Diff(f"{tag}_first", n=nets["first"], p=nets["first"], lanes=(lanes["first"],)),
-            gate(f"{tag}_keeper_clock", devices["keeper_clock"], clock, pnet="GATE",
-                 taps={"low": lanes["clock_n"], "high": GATE_P}),
-            Diff(f"{tag}_stack", n=nets["stack"][0], p=nets["stack"][1], contact=False),
-            gate(f"{tag}_keeper", devices["keeper"], nets["second"], taps={"low": None}),
-            Diff(f"{tag}_keeper_source", n="VSS", p="VDD"),
-            gate(f"{tag}_inverter", devices["inverter"], nets["first"], taps={"high": lanes["first"]}),
-            Diff(f"{tag}_second", n=nets["second"], p=nets["second"], lanes=lanes["second"]),
-        ]
-        return slots[::-1] if lanes["mirror"] else slots
+def part_slots(gate, tag, devices, nets, lanes):
+    """The slots of one part, in the order placed; `gate` makes a sized gate column."""
+    clock = nets["clock"]
+    slots = [
+        Diff(f"{tag}_clock", n=clock, p=clock, lanes=(lanes["clock_n"], lanes["clock_p"])),
+        gate(f"{tag}_clock_inverter", devices["clock"], "GATE", taps={"high": GATE_P}),
+        Diff(f"{tag}_source", n="VSS", p="VDD"),
+        gate(f"{tag}_input", devices["input"], "D"),
+        Diff(f"{tag}_input_drain", n=nets["input"], p=nets["input"]),
+        gate(f"{tag}_pass", devices["pass"], "GATE", pnet=clock, taps={"high": lanes["clock_p"]}),
+        Diff(f"{tag}_first", n=nets["first"], p=nets["first"], lanes=(lanes["first"],)),
+        gate(f"{tag}_keeper_clock", devices["keeper_clock"], clock, pnet="GATE",
+             taps={"low": lanes["clock_n"], "high": GATE_P}),
+        Diff(f"{tag}_stack", n=nets["stack"][0], p=nets["stack"][1], contact=False),
+        gate(f"{tag}_keeper", devices["keeper"], nets["second"], taps={"low": None}),
+        Diff(f"{tag}_keeper_source", n="VSS", p="VDD"),
+        gate(f"{tag}_inverter", devices["inverter"], nets["first"], taps={"high": lanes["first"]}),
+        Diff(f"{tag}_second", n=nets["second"], p=nets["second"], lanes=lanes["second"]),
+    ]
+    return slots[::-1] if lanes["mirror"] else slots
 
-    # pins D and GATE at the left edge
-    pin_left = cell.pin_margin
-    pin_right = round(pin_left + cell.via_pad, 3)
-    pin_middle = round((pin_left + pin_right) / 2, 3)
-    start = pin_right + r["M1.b"] + cell.via_pad / 2 - half - r["Cnt.c"]
 
-    # parts 1 and 2, then R, the clock inverter that R shares with the C-element, and the C-element
+def place_front(cell, gate, part, start):
+    """Parts 1 and 2, R and the clock inverter that R shares with the C-element, from `start`."""
     tag, devices, nets, lanes = PARTS[0]
     cell.place(part(tag, devices, nets, lanes), start=start)
     tag, devices, nets, lanes = PARTS[1]
@@ -118,6 +112,27 @@ def build(sizes=SIZES, name="isf_dlhq_rh_1"):
         gate("ckbc_inverter", ("XCKCN", "XCKCP"), "GATE", taps={"high": GATE_P}),
         Diff("ckbc_source", n="VSS", p="VDD"),
     ])
+
+
+def build(sizes=SIZES, name="isf_dlhq_rh_1"):
+    cell = Cell(name)
+    r = cell.rules
+    half = r["Cnt.a"] / 2
+
+    def gate(label, devices, net, **options):
+        return sized_gate(sizes, name, label, devices, net, **options)
+
+    def part(tag, devices, nets, lanes):
+        return part_slots(gate, tag, devices, nets, lanes)
+
+    # pins D and GATE at the left edge
+    pin_left = cell.pin_margin
+    pin_right = round(pin_left + cell.via_pad, 3)
+    pin_middle = round((pin_left + pin_right) / 2, 3)
+    start = pin_right + r["M1.b"] + cell.via_pad / 2 - half - r["Cnt.c"]
+
+    # parts 1 and 2, then R, the clock inverter that R shares with the C-element, and the C-element
+    place_front(cell, gate, part, start)
     cell.place([
         Break(),
         Diff("c_source", n="VSS", p="VDD"),

@@ -424,9 +424,9 @@ def table(results, extracted):
     return "\n".join(text) + "\n"
 
 
-def provenance(argv):
+def provenance(argv, script="study/latch_study.py"):
     """The first line of a written table: the command, the date and the commit."""
-    command = " ".join(["study/latch_study.py", *argv])
+    command = " ".join([script, *argv])
     described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     commit = f" at commit {described.stdout.strip()}" if described.returncode == 0 else ""
     return f".. written by {command} on {datetime.date.today().isoformat()}{commit}\n"

@@ -35,6 +35,7 @@ neighbouring cells, and the documents in doc/ record their results. signoff does
 
     make all     # builds the library: GDS and LEF of every cell, then the extracted netlists
     make test    # runs pytest, then make all, then signoff once
+    make compare # the strike bench on the kit's sg13g2_dlhq_1 and on isf_dlhq_rh_1 at every corner, for doc/hardening.rst; not in CI
 
 The machine needs the kit at $PDK_ROOT/ihp-sg13g2, ngspice, Magic, Netgen and KLayout, and the
 sign-off command `signoff`, which the project needs and does not contain. The first `make` that
