@@ -148,7 +148,7 @@ def drain_nets(text, cell):
             continue
         kind = words[0][0].upper()
         # capacitors, resistors and the sources of a stand-in carry no drain
-        if kind in "CRVI":
+        if kind in "CRVIE":
             continue
         if kind not in "XM" or len(words) < 6:
             raise BenchError(f"unexpected device in {cell}: {line.strip()}")
@@ -619,9 +619,10 @@ def buffer_netlist():
 
 # setup
 
-def setup_run(bench, old, new, setup, d_ramp=RAMP, gate_ramp=RAMP, load=LOAD):
+def setup_run(bench, old, new, setup, d_ramp=RAMP, gate_ramp=RAMP, load=LOAD, step=FINE_STEP):
     """D from `old` to `new` with its 50% point `setup` ahead of GATE's falling one: the output
-    node at that point and every loop node and the output 5 ns later."""
+    node at that point and every loop node and the output 5 ns later. The judged window's corner
+    puts a time point at GATE's 50% point."""
     first = SETUP_CLOSE
     gate_half = first + d_ramp / 2 + setup
     settled = gate_half + SETUP_SETTLE
@@ -630,7 +631,7 @@ def setup_run(bench, old, new, setup, d_ramp=RAMP, gate_ramp=RAMP, load=LOAD):
         "vdd": bench.vdd, "dold": old * bench.vdd, "dmid": new * bench.vdd, "dnew": new * bench.vdd,
         "dfirst": first, "dsecond": stop + 2e-9, "dramp": d_ramp, "gramp": gate_ramp, "load": load,
         "tclose": gate_half - gate_ramp / 2, "trise": stop + 1e-9, "tfall": stop + 2e-9,
-        "ts": stop + 3e-9, "tj": first, "tstop": stop, "bs": 1e-12,
+        "ts": stop + 3e-9, "tj": gate_half, "tstop": stop, "bs": 1e-12, "_step": step,
     }
     output = bench.node(bench.design.output)
     measures = {"output_edge_v": f"find v({output}) at={number(gate_half)}",

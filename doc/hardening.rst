@@ -68,7 +68,8 @@ which the strike current has fallen below a tenth of its peak and 3 ns.
 The setup time is the least lead of D's 50% point over GATE's falling 50% point at which qi has
 passed half the supply toward the new value at GATE's 50% point, and qi and every loop node are
 within 10% of the supply of the new value 5 ns later. ``setup_time()`` finds it by bisection to
-1 ps and is the function that the characteriser imports.
+1 ps, with a time step of at most 5 ps and a time point at GATE's 50% point, and is the function
+that the characteriser imports.
 
 Simulation
 ----------
@@ -96,6 +97,10 @@ tests/test_latch_seu_crosscheck.py runs the bench on stand-ins and on the schema
   for qi and Q. A full-swing move that ends before that instant is not an upset.
 - A loop that flips 10 ps before GATE starts to rise counts as flipped, and one that flips
   10 ps after does not.
+- On a stand-in whose qi and loop nodes follow D through one RC of 300 ps, the setup search
+  lands within 1.5 ps above the hand-calculated delay of a 0.167 ns ramp through that RC, for
+  both senses. With a step of at most 50 ps and no time point at GATE's 50% point it landed
+  2.2 ps above, past that bound, which is why the search runs at the fine step.
 - The critical charge of qi with 0 stored, for the fast shape drawn out of it, moves Q past half
   the supply in a deck of its own with a step of at most 2 ps, and 1 fC less does not. The time
   that Q spends beyond 10% after 1000 fC there agrees with the bench's fine run within 1%.

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import delay
@@ -143,3 +145,33 @@ def test_capture_settle_is_the_last_crossing_after_the_edge(tmp_path, kit):
 def test_capture_that_never_settles_fails(tmp_path, kit):
     with pytest.raises(delay.BenchError, match="missing"):
         latch_seu.capture_settle(settle_bench(tmp_path, f"0 0 1n {0.8 * VDD}"), "rise", 500e-12)
+
+
+def rc_stand_in(folder, rc):
+    """A latch whose loop nodes and qi follow D through one RC, whatever GATE does; each net
+    carries one off device, so the bench finds it as a drain net."""
+    lines = [".subckt rc_latch Q D GATE VDD VSS",
+             "ed follow VSS D VSS 1", "rd follow late 1k", f"cd late VSS {rc / 1e3:.6g}",
+             f"eq qi VSS vcc late 1", f"vcc vcc VSS {VDD}", "eo Q VSS late VSS 1"]
+    for net, logic in LOOP_LEVELS.items():
+        if net != "qi":
+            lines.append(f"e{net} {net} VSS {'vcc late' if logic else 'late VSS'} 1")
+    for index, net in enumerate(LOOP_LEVELS):
+        lines.append(f"XM{index} {net} VSS {net} VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1")
+    lines.append(".ends")
+    path = folder / "rc_latch.spice"
+    path.write_text("* setup search stand-in, written by tests/test_latch_seu_crosscheck.py\n" + "\n".join(lines) + "\n")
+    return path
+
+
+# hand calculation: a ramp of T into one RC reaches half its swing RC ln(2 RC (exp(T / RC) - 1) / T)
+# after the ramp's start, and the ramp's own 50% point is T / 2 after it, so qi passes half the
+# supply that long after D's 50% point and the setup search lands on the next whole ps
+@pytest.mark.parametrize("sense", latch_seu.SENSES)
+def test_setup_search_on_an_rc_stand_in(tmp_path, kit, sense):
+    rc = 300e-12
+    ramp = latch_seu.RAMP
+    delay_s = rc * math.log(2 * rc * (math.exp(ramp / rc) - 1) / ramp) - ramp / 2
+    netlist, folder, header = delay.prepare(rc_stand_in(tmp_path, rc), tmp_path, PROCESS)
+    found = latch_seu.setup_time("rc_latch", netlist, folder, VDD, TEMP, header, sense, guess=200e-12)
+    assert delay_s < found <= delay_s + 1.5e-12
