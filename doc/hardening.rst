@@ -109,7 +109,7 @@ Results
 -------
 
 The figures below are those of the extracted one-row cell in the ``signoff run`` of the CI run
-of commit a2e98cd on 2026-12-20 (a clean clone under ``taskset -c 0,1``). signoff searches
+of commit 279e3b2 on 2026-12-20 (a clean clone under ``taskset -c 0,1``). signoff searches
 critical charges and restore times at the typical corner only and judges upsets at all three,
 to keep CI within its hour. ``make compare`` (study/hardening.py) runs every search at every
 corner, and its restore times are given in the text.
@@ -118,15 +118,15 @@ corner, and its restore times are given in the text.
 corner            upsets q_transient_ps latent_flips restore_ps pin_upsets setup, rise    Q settled, rise
                                                                            and fall (ps)  and fall (ps)
 ================= ====== ============== ============ ========== ========== ============== ==============
-typ_1p20V_25C     23     1286           155          1060       8          569, 876       193, 119
-slow_1p08V_125C   50     1569           132          -          8          1002, 1573     314, 193
-fast_1p32V_m40C   23     1061           146          -          8          381, 560       113, 85
+typ_1p20V_25C     23     1286           155          1060       8          568, 885       181, 116
+slow_1p08V_125C   50     1569           132          -          8          1002, 1588     310, 180
+fast_1p32V_m40C   23     1061           146          -          8          379, 566       114, 77
 ================= ====== ============== ============ ========== ========== ============== ==============
 
 Q settled is capture_settle_rise_ps and capture_settle_fall_ps, the time from GATE's falling 50%
 point until Q last comes within 10% of the supply of the new D when D arrives at the setup time.
-In that run the bench took 17.9 minutes at the typical corner, 10.4 at the slow corner and 8.1
-at the fast corner, two corners at a time on the two cores, and CI took 27.8 minutes in all.
+In that run the bench took 16.3 minutes at the typical corner, 9.1 at the slow corner and 8.7
+at the fast corner, two corners at a time on the two cores, and CI took 27.9 minutes in all.
 
 Every upset in hold comes from the output stage. A strike on qi, Q or an inner node of the
 C-element (c1n, c1p, c2n, c2p) or of S (sp, and sn at the slow corner) drives Q directly, and
@@ -137,7 +137,7 @@ studied below.
 
 At the slow corner the capture set adds 24 upsets, every net of parts 1 and 2 in both
 directions with the fast shape 100 ps after a rising capture. They are the same 50% move of Q
-whatever the net. With D at the setup time Q settles 314 ps after the edge, and the judge of a
+whatever the net. With D at the setup time Q settles 310 ps after the edge, and the judge of a
 fast strike 100 ps after the edge starts 233 ps after it, so Q is judged while it still
 completes the capture. They count as upsets, as the judge is written.
 
