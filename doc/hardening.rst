@@ -97,6 +97,10 @@ tests/test_latch_seu_crosscheck.py runs the bench on stand-ins and on the schema
   for qi and Q. A full-swing move that ends before that instant is not an upset.
 - A loop that flips 10 ps before GATE starts to rise counts as flipped, and one that flips
   10 ps after does not.
+- The restore time of int3 on the schematic with 1 stored, for the slower shape drawn out of it,
+  is 1010 ps at the typical corner. In the strike deck of study/latch_review.py, a deck of its
+  own, Q stays within 10% of its rail with GATE rising 10 ps later than that and leaves it with
+  GATE rising 20 ps earlier.
 - On a stand-in whose qi and loop nodes follow D through one RC of 300 ps, the setup search
   lands within 1.5 ps above the hand-calculated delay of a 0.167 ns ramp through that RC, for
   both senses. With a step of at most 50 ps and no time point at GATE's 50% point it landed

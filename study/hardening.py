@@ -3,7 +3,6 @@
 alike, at the typical corner: critical charge per node and the bench's figures side by side."""
 
 import argparse
-import datetime
 import json
 import math
 import re
@@ -21,6 +20,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1] / name) for name in ("be
 import delay  # noqa: E402
 import kit_extracted  # noqa: E402
 import latch_seu  # noqa: E402
+import latch_study  # noqa: E402
 from delay import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -236,10 +236,7 @@ def execute(run, folder, jobs):
 
 
 def provenance(argv):
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    commit = f" at commit {described.stdout.strip()}" if described.returncode == 0 else ""
-    command = " ".join([SCRIPT, *argv])
-    return f"``{command}`` on {datetime.date.today().isoformat()}{commit}"
+    return f"``{' '.join([SCRIPT, *argv])}`` on {latch_study.stamp()}"
 
 
 # records

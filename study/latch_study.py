@@ -424,12 +424,16 @@ def table(results, extracted):
     return "\n".join(text) + "\n"
 
 
-def provenance(argv, script="study/latch_study.py"):
-    """The first line of a written table: the command, the date and the commit."""
-    command = " ".join([script, *argv])
+def stamp():
+    """Today's date and the commit of the working tree, as a run names them."""
     described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
     commit = f" at commit {described.stdout.strip()}" if described.returncode == 0 else ""
-    return f".. written by {command} on {datetime.date.today().isoformat()}{commit}\n"
+    return f"{datetime.date.today().isoformat()}{commit}"
+
+
+def provenance(argv, script="study/latch_study.py"):
+    """The first line of a written table: the command, the date and the commit."""
+    return f".. written by {' '.join([script, *argv])} on {stamp()}\n"
 
 
 def main(argv=None):

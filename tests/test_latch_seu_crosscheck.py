@@ -175,3 +175,27 @@ def test_setup_search_on_an_rc_stand_in(tmp_path, kit, sense):
     netlist, folder, header = delay.prepare(rc_stand_in(tmp_path, rc), tmp_path, PROCESS)
     found = latch_seu.setup_time("rc_latch", netlist, folder, VDD, TEMP, header, sense, guess=200e-12)
     assert delay_s < found <= delay_s + 1.5e-12
+
+
+# second simulation: the restore time of int3 with 1 stored, the slower shape drawn out of it,
+# from the bench's search, against the review's strike deck, a deck of its own, with GATE
+# rising 10 ps later (Q holds) and 20 ps earlier (Q leaves a tenth of the supply)
+def test_restore_time_against_a_deck_of_its_own(tmp_path, kit, monkeypatch):
+    import latch_review
+
+    netlist, folder, header = delay.prepare(SCHEMATIC, tmp_path, PROCESS)
+    design = latch_seu.Design(restore_nets=("int3",))
+    bench = latch_seu.make_bench(CELL, netlist, folder / "strikes", VDD, TEMP, header, design, ["int3"],
+                                 ["int1", "int2", "int4", "int5", "int6", "int3", "qi"])
+    strikes = latch_seu.Strikes(bench)
+    hold = strikes.run([latch_seu.strike_run(bench, ("hold", "int3", 1, "down", "slow"), "int3", 1, "down", "slow")])
+    restore = strikes.restore_times(hold)["int3"]
+    assert restore is not None and restore < latch_seu.OPEN_AFTER
+
+    ported = folder / "int3_port.spice"
+    ported.write_text(latch_seu.with_ports(SCHEMATIC.read_text(), CELL, ["int3"]))
+    moves = {}
+    for label, open_after in (("later", restore + 10e-12), ("earlier", restore - 20e-12)):
+        monkeypatch.setattr(latch_review, "OPEN_AFTER", open_after)
+        moves[label] = latch_review.strike(CELL, ported, folder, VDD, TEMP, header, 1, "slow", label).judged
+    assert moves["later"] <= latch_seu.UPSET_MOVE < moves["earlier"]
