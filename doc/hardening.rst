@@ -181,18 +181,42 @@ kit's schematic names, and runs the same bench on it at the typical corner. Its 
 qint and qint_b, qint_b drives Q, and the capture set strikes every net but Q. It has no
 restoring loop, so its restore time is not searched. The table and the plot below were written
 by ``make compare`` at commit a2e98cd on 2026-12-20, which took 19 minutes with three ngspice
-processes at a time.
+processes at a time. That was before the latch was drawn two rows high, so their figures for
+isf_dlhq_rh_1 are those of the extracted one-row cell.
 
 .. include:: hardening_table.rst
 
 .. figure:: hardening_qcrit.svg
 
-   Least critical charge per node over both stored values at the typical corner.
+   Least critical charge per node over both stored values at the typical corner, one-row cell.
+
+The two-row cell's critical charges at the typical corner are the qcrit figures that latch_seu
+printed in the ``signoff run`` of commit aa7f3c9 on 2026-12-20 (the working copy, all cores). The
+table gives them in fC for the nets that flipped at less than 1000 fC, beside the one-row cell's
+from the table above. Every other net of the two-row cell held at 1000 fC with either value
+stored.
+
+========  =========  =========  =========  =========
+net       two rows   two rows   one row    one row
+          0 stored   1 stored   0 stored   1 stored
+========  =========  =========  =========  =========
+int1      8          10         9          10
+int2      12         10         15         12
+int4      7          9          7          9
+int5      13         11         13         11
+sp        141        1000       205        1000
+c1n       40         1000       39         1000
+c1p       627        64         622        62
+c2n       13         1000       13         1000
+c2p       28         16         28         15
+qi        13         16         13         15
+Q         21         17         21         17
+========  =========  =========  =========  =========
 
 The kit latch flips its one loop, and Q with it, at 9 to 31 fC on its storage and output nodes,
 which is where the isf latch flips a loop of part 1 or 2 without a move at Q. At the typical
 corner the kit latch has 92 upsets and leaves Q beyond 10% of its rail for up to 3313 ps,
-against 23 upsets and 1286 ps for the isf latch. Every node of
+against 23 upsets and 1286 ps for the one-row isf latch. Every node of
 part 3, of R and of the clocks of the isf latch holds at 1000 fC. Its output stage is as soft as
 the kit's: qi and Q move Q past half the supply at 10 to 29 fC.
 
