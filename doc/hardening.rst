@@ -192,26 +192,24 @@ isf_dlhq_rh_1 are those of the extracted one-row cell.
 
 The two-row cell's critical charges at the typical corner are the qcrit figures that latch_seu
 printed in the ``signoff run`` of commit aa7f3c9 on 2026-12-20 (the working copy, all cores). The
-table gives them in fC for the nets that flipped at less than 1000 fC, beside the one-row cell's
-from the table above. Every other net of the two-row cell held at 1000 fC with either value
-stored.
+table gives them in fC for the nets that flipped at less than 1000 fC. Every other net of the
+two-row cell held at 1000 fC with either value stored.
 
-========  =========  =========  =========  =========
-net       two rows   two rows   one row    one row
-          0 stored   1 stored   0 stored   1 stored
-========  =========  =========  =========  =========
-int1      8          10         9          10
-int2      12         10         15         12
-int4      7          9          7          9
-int5      13         11         13         11
-sp        141        1000       205        1000
-c1n       40         1000       39         1000
-c1p       627        64         622        62
-c2n       13         1000       13         1000
-c2p       28         16         28         15
-qi        13         16         13         15
-Q         21         17         21         17
-========  =========  =========  =========  =========
+========  ========  ========
+net       0 stored  1 stored
+========  ========  ========
+int1      8         10
+int2      12        10
+int4      7         9
+int5      13        11
+sp        141       1000
+c1n       40        1000
+c1p       627       64
+c2n       13        1000
+c2p       28        16
+qi        13        16
+Q         21        17
+========  ========  ========
 
 The kit latch flips its one loop, and Q with it, at 9 to 31 fC on its storage and output nodes,
 which is where the isf latch flips a loop of part 1 or 2 without a move at Q. At the typical
